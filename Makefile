@@ -1,0 +1,61 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+PYTHON   := python3
+SIGNOFF  := signoff
+JOBS     := $(shell nproc)
+CONFIG   := signoff/etalif.toml
+
+CELLS    := etalif_bias etalif_ifa etalif_gm etalif_testosc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+MAIN_BENCHES := function trim im3 testmode
+
+.PHONY: all deps netlists schematics rtl benches test pytest signoff prototype clean
+all: deps netlists rtl benches
+
+# Python packages the benches and tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+
+netlists: $(NETLISTS)
+
+# xschem exits non-zero after writing a good netlist, so the rule checks for the subcircuit line instead
+build/netlist/%.spice: xschem/%.sch xschem/params.sh
+	@mkdir -p $(@D) $(HOME)/.xschem
+	rm -f $@
+	-$(XSCHEM) -o $(@D) $< >$(@D)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $(@D)/$*.log)"; rm -f $@; exit 1; }
+	@sh xschem/params.sh $* $@
+
+RTL := rtl/etalif_counter.sv rtl/etalif_counter_cosim.sv
+rtl: build/rtl/etalif_counter_cosim_model.sp
+
+build/rtl/etalif_counter_cosim.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s etalif_counter_cosim -o $@ $(RTL)
+
+# ngspice lowercases the d_cosim path, so a checkout path with capitals is refused here
+build/rtl/etalif_counter_cosim_model.sp: build/rtl/etalif_counter_cosim.vvp
+	@case "$(CURDIR)" in *[A-Z]*) echo "d_cosim cannot load from $(CURDIR): ngspice lowercases the path"; exit 1;; esac
+	echo '.model etalif_counter_cosim_vvp d_cosim simulation="ivlng" sim_args=["$(CURDIR)/$<"]' >$@
+
+# The transconductor, IF amplifier and test cells are written by scripts from their size tables
+schematics:
+	$(PYTHON) xschem/gen/gm.py xschem/etalif_gm.sch
+	cd xschem/gen && $(PYTHON) ifa.py ../etalif_ifa.sch && $(PYTHON) testosc.py ../etalif_testosc.sch
+
+benches: netlists rtl
+	@for bench in $(MAIN_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+prototype:
+	$(PYTHON) -m etalif.prototype
+
+pytest: deps netlists rtl
+	$(PYTHON) -m pytest -q
+
+signoff: netlists rtl
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+test: pytest signoff
+
+clean:
+	rm -rf build

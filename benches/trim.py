@@ -1,0 +1,31 @@
+"""Production trim at 27 C and 1.8 V of the corner's process, then the response at the corner."""
+
+import sys
+
+from etalif import channel, measure, sim, trim
+
+
+def main():
+    count, done, overflow, t, v = channel.testmode("trim_testmode", at_production=True)
+    code = trim.pick_code(count, done=done, overflow=overflow)
+
+    response = channel.ac("trim_ac", sorted({code, 7}), at_production=False)
+    trimmed = channel.edge_figures(*response[code])
+    untrimmed = channel.edge_figures(*response[7])
+
+    channel.print_figures({
+        "edge_mhz": trimmed["edge_mhz"],
+        "atten_8mhz_db": trimmed["atten_8mhz_db"],
+        "noise_nv": channel.noise("trim_noise", code),
+        "edge_untrimmed_mhz": untrimmed["edge_mhz"],
+        "trim_count": count,
+        "trim_code": code,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, measure.MeasureError, trim.TrimError) as error:
+        print("trim bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases by hand (headroom, range, stability and start-up at
+the worst corner, the logic's sequences, the CPU time of the longest run) and
+reported only faults they could show. A second reading of the plan and the
+specification added cases R1 to R5, again without simulation. The table keeps
+each fault, how serious it was, the fix, and the test or run that covers it.
+Where a run is named, the figure comes from ``signoff run`` on
+``signoff/etalif.toml`` unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Tails of 60 uA per side against a 76 uA per-side peak in L4 gm1 at tt;
+       five cells clip and the channel gives about -28 dBc.
+     - blocking
+     - Each tail is sized per side at 1.4 times its own two-tone peak
+       (``etalif.prototype`` prints them), with Rt raised to 7 kohm.
+     - ``im3`` bench at every corner; block deck ``benches/blocks/gm_im3.sp``
+       prints the peak-to-tail ratio.
+   * - DR2
+     - At ss, 1.7 V, -40 C and code 15 a current trim left the tail with
+       -0.02 to 0.06 V against a V_DSAT of 0.12 V.
+     - blocking
+     - V_CM of 1.20 V for the ladder and a slice trim that keeps the overdrive
+       fixed at every code.
+     - Block decks print the smallest V_DS - V_DSAT of each stack; the ``im3``
+       and ``trim`` benches run at ss.
+   * - DR3
+     - A binary tail-current DAC gave Gm steps of 6 to 8 % near the ff code, so
+       the edge error summed to 9.3 to 10.8 %.
+     - serious
+     - Binary slices of 1, 2, 4 and 8 units on a 25-unit core, each with its
+       own pair, tails, degeneration and loads.
+     - ``trim`` bench at every corner; ``benches/blocks/gm_gain.sp`` sweeps Gm
+       against code.
+   * - DR4
+     - The kit's RC corners and the temperature drift were misquoted.
+     - minor
+     - MIM units of 20 um or more, and the trim range of DR3.
+     - ``edge_untrimmed`` row printed at every corner.
+   * - DR5
+     - A PMOS termination switch has no gate drive at ss, so the ladder rings
+       with Q near 25.
+     - blocking
+     - The load termination is a ninth transconductor with its output tied to
+       its input; test mode turns off its tails, and with them its
+       common-mode amplifier and loads.
+     - ``trim`` and ``function`` benches at ss.
+   * - DR6
+     - A 5 uA -G tail settles node 5 at 0.44 V peak and shifts f_osc by up to
+       -17 % across corners.
+     - serious
+     - A weak-inversion -G pair with a 2.5 uA tail, settling near 0.25 V.
+     - ``testmode`` bench prints the amplitude and the prediction error at
+       every corner.
+   * - DR7
+     - With no mismatch the oscillation starts from round-off, in 23 to 28 us
+       at ss or never.
+     - serious
+     - A one-shot kick in the IP sinks 1 uA from one side of node 5 for about
+       0.2 us after ``test`` rises.
+     - ``oscillation_start`` row at every corner.
+   * - DR8
+     - A dead part gave a count of 0 and still got a code; a count over 511
+       wrapped and read as a slow part.
+     - serious
+     - The counter saturates at 511 and sets ``overflow``; ``etalif.trim``
+       refuses a count without ``done``, with ``overflow``, or outside 150 to
+       330.
+     - ``tests/test_trim.py``; the counter testbench runs with no oscillation
+       and with ``test`` dropped mid-window.
+   * - DR9
+     - Two common-mode loops of gain 30 on one node: 10 mV of offset moves
+       75 uA, more than a load carries, so one loop dies in a mismatch sample.
+     - serious
+     - Diode-loaded common-mode amplifiers with a gain near 4, so a loop is
+       near 2 mS and 10 mV moves about 10 uA.
+     - ``edge_mismatch`` samples; the load-current split on shared nodes is
+       not printed yet (pending).
+   * - DR10
+     - A two-tone of the specified level near 3 MHz puts 0.25 V per side on
+       node 1 and X2.
+     - minor
+     - The swing budget is stated at the IM3 frequencies; the largest input
+       near 3 MHz is 40 mV per tone.
+     - ``python3 -m etalif.prototype`` prints it; the datasheet is pending.
+   * - R1
+     - A constant-gm bias gives I proportional to 1/(mu R^2), so the
+       tail-to-peak ratio follows 1/(mu R) and falls near 1.0 at -40 C on a
+       typical part; IM3 may reach -39 dBc where no corner looks.
+     - serious
+     - Open: budget the ratio at -40 C and raise tails and degeneration within
+       the power and noise limits.
+     - Pending: im3 runs at -40 C on typical and fast process.
+   * - R2
+     - At 1.7 V and 85 C the hot bias current raises the PMOS load's V_DSAT to
+       about 0.31 V, so a trimmed fast part leaves saturation at the positive
+       peak.
+     - serious
+     - Open: size loads and tails for 1.7 V at 85 C.
+     - Pending: im3 and edge runs at 1.7 V and 85 C on slow and fast process.
+   * - R3
+     - Reading the slice law as edge proportional to units picks code 0 for a
+       code-7 edge of 3.77 MHz, where code 1 is right.
+     - serious
+     - ``etalif.trim`` uses edge(code) = edge(7) ((25 + code)/32)^1.1.
+     - ``tests/test_trim.py`` checks the 3.77 MHz case.
+   * - R4
+     - The drawn core holds C_X but not C1 and C3, whose ratio to C_X sets the
+       response.
+     - serious
+     - C1, C3 and C_X from one unit capacitor in common-centroid arrays inside
+       the drawn core.
+     - Pending with the drawn gyrator.
+   * - R5
+     - With floating ladder capacitors the common mode sees about 1 pF per
+       side, and an 8 uA amplifier's pole near 10 MHz leaves about 10 deg of
+       phase margin.
+     - blocking
+     - See the ``gm_cmfb_stability`` row.
+     - ``stability`` bench at every corner.

@@ -1,0 +1,178 @@
+"""Channel runs shared by the command benches: test mode with the counter, AC, noise and two-tone."""
+
+import math
+
+import numpy as np
+
+from etalif import measure, sim
+
+REFERENCE_HZ = 16.368e6
+TEST_RISE = 10e-6
+# wait and window of the counter, plus margin for the synchronisers
+TEST_RUN = TEST_RISE + (384 + 512 + 16) / REFERENCE_HZ + 1e-6
+AC_SWEEP = "ac dec 60 100k 20meg"
+
+
+# TEST MODE
+def testmode(name, at_production, code=7):
+    """Test-mode transient with the counter in d_cosim.
+
+    Returns (count, done, overflow, t, v) with v the differential node 5.
+    """
+    body = f"""
+.param code={code} test_on=1 test_rise={TEST_RISE} test_fall=1
+.include "{sim.ROOT / 'spice' / 'etalif_counter_cosim.sp'}"
+vclock clks 0 pulse(0 {{vdd}} 0.5u 1n 1n {0.5 / REFERENCE_HZ - 1e-9} {1 / REFERENCE_HZ})
+rclock clks clk 50
+vreset rsts 0 pwl(0 0 1u 0 1.002u {{vdd}})
+rreset rsts rst_n 1k
+xcounter vdd 0 clk rst_n tst osc count0 count1 count2 count3 count4 count5 count6 count7 count8 done overflow etalif_counter_cosim
+.options method=gear
+.control
+tran 2n {TEST_RUN:.4g} 0 4n
+{{READS}}
+let vdiff = v(outp) - v(outn)
+linearize vdiff
+wrdata {name}_wave.txt vdiff
+.endc
+"""
+    names = ["done", "overflow"] + ["count%d" % bit for bit in range(9)]
+    reads = "\n".join(f"meas tran {n}_level find v({n}) at={TEST_RUN - 20e-9:.6g}" for n in names)
+    body = body.replace("{READS}", reads)
+    log = sim.run(name, sim.deck("* ETALIF test mode", body, at_production))
+    names = [n + "_level" for n in names]
+    levels = _printed(log, names)
+    bits = [_logic(levels[n], n) for n in names]
+    count = sum(bit << index for index, bit in enumerate(bits[2:]))
+    wave = measure.read_table(sim.corner()["folder"] / (name + "_wave.txt"), 2, min_rows=1000)
+    return count, bool(bits[0]), bool(bits[1]), wave[:, 0], wave[:, 1]
+
+
+def _printed(log, names):
+    found = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2:
+            key = parts[0].strip().lower()
+            try:
+                found[key] = float(parts[1].split()[0])
+            except (ValueError, IndexError):
+                continue
+    missing = [n for n in names if n.lower() not in found]
+    if missing:
+        raise sim.SimulationError("no value for %s in the log" % ", ".join(missing))
+    return {n: found[n.lower()] for n in names}
+
+
+def _logic(level, name, vdd=1.8):
+    if level > 0.8 * vdd:
+        return 1
+    if level < 0.2 * vdd:
+        return 0
+    raise sim.SimulationError("%s is at %.3f V, neither 0 nor 1" % (name, level))
+
+
+def start_time(t, v, rise=TEST_RISE, settle_span=5e-6):
+    """Time from test rising until the envelope reaches 90 % of its settled value.
+
+    The envelope is the largest |v| in each 0.2 us slot; the settled value is its
+    mean over the last settle_span of the record.
+    """
+    slot = 0.2e-6
+    keep = t >= rise
+    t, v = t[keep], np.abs(v[keep])
+    if t.size < 100 or t[-1] - t[0] < 4 * settle_span:
+        raise measure.MeasureError("test-mode record too short")
+    index = ((t - rise) // slot).astype(int)
+    envelope = np.zeros(index.max() + 1)
+    np.maximum.at(envelope, index, v)
+    times = rise + slot * (np.arange(envelope.size) + 1)
+    settled = float(np.mean(envelope[times >= t[-1] - settle_span]))
+    if settled <= 0.02:
+        raise measure.MeasureError("no oscillation: settled envelope %.4f V" % settled)
+    above = np.nonzero(envelope >= 0.9 * settled)[0]
+    return times[above[0]] - rise, settled
+
+
+def oscillation_hz(t, v, start):
+    """Mean frequency from the zero crossings of v after start."""
+    keep = t >= start
+    t, v = t[keep], v[keep] - np.mean(v[keep])
+    cross = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    if cross.size < 10:
+        raise measure.MeasureError("fewer than 10 cycles after %.3g s" % start)
+    times = t[cross] - v[cross] * (t[cross + 1] - t[cross]) / (v[cross + 1] - v[cross])
+    return (cross.size - 1) / (times[-1] - times[0])
+
+
+# AC AND NOISE
+def ac(name, codes, at_production):
+    """Differential response from the source EMF at each trim code: {code: (freq, h)}."""
+    loops = "\n".join(f"""alterparam code={code}
+reset
+{AC_SWEEP}
+wrdata {name}_{code}.txt v(outp,outn)
+""" for code in codes)
+    body = f"""
+.control
+{loops}
+.endc
+"""
+    sim.run(name, sim.deck("* ETALIF response", body, at_production))
+    folder = sim.corner()["folder"]
+    result = {}
+    for code in codes:
+        data = measure.read_table(folder / f"{name}_{code}.txt", 3, min_rows=50)
+        result[code] = (data[:, 0], data[:, 1] + 1j * data[:, 2])
+    return result
+
+
+def noise(name, code, at_production=False, freq=1e6):
+    """Input-referred noise at freq in nV/rtHz, source resistors silent.
+
+    Both densities are taken at freq alone, so their ratio is the gain from the EMF.
+    """
+    body = f"""
+.param code={code}
+.options sparse
+.control
+noise v(outp,outn) vtone1 lin 1 {freq:g} {freq:g}
+setplot noise1
+print onoise_spectrum inoise_spectrum
+.endc
+"""
+    log = sim.run(name, sim.deck("* ETALIF noise", body, at_production))
+    levels = _printed(log, ["onoise_spectrum", "inoise_spectrum"])
+    gain = levels["onoise_spectrum"] / levels["inoise_spectrum"]
+    return measure.input_noise_nv(levels["onoise_spectrum"], gain)
+
+
+# TWO-TONE
+def twotone(name, code, emf, f1=1.9e6, f2=2.1e6, start=25e-6, stop=35e-6):
+    body = f"""
+.param code={code} emf1={emf} emf2={emf} f1={f1} f2={f2} tone_start=10u
+.control
+tran 2n {stop:.4g} 0 5n
+let vdiff = v(outp) - v(outn)
+linearize vdiff
+wrdata {name}_wave.txt vdiff
+.endc
+"""
+    sim.run(name, sim.deck("* ETALIF two-tone", body))
+    wave = measure.read_table(sim.corner()["folder"] / f"{name}_wave.txt", 2, min_rows=1000)
+    return measure.im3_dbc(wave[:, 0], wave[:, 1], f1, f2, start=start)
+
+
+def edge_figures(freq, h):
+    return {
+        "edge_mhz": measure.edge_hz(freq, h) / 1e6,
+        "atten_8mhz_db": measure.attenuation_db(freq, h),
+        "gain_1mhz_db": measure.gain_at(freq, h, 1e6),
+    }
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise measure.MeasureError("%s is not finite" % name)
+        print("%s = %.6g" % (name, value))

@@ -1,0 +1,169 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from etalif import measure
+
+CASES = Path(__file__).parent / "cases"
+
+
+# EDGE
+def first_order(edge, freq):
+    return 1 / (1 + 1j * freq / edge)
+
+
+def test_edge_of_first_order_response():
+    freq = np.logspace(4, 8, 401)
+    assert measure.edge_hz(freq, first_order(3.0e6, freq)) == pytest.approx(3.0e6, rel=0.005)
+
+
+@pytest.mark.parametrize("edge", [1.5e6, 6.0e6])
+def test_edge_tracks_a_factor_of_two(edge):
+    freq = np.logspace(4, 8, 401)
+    assert measure.edge_hz(freq, first_order(edge, freq)) == pytest.approx(edge, rel=0.005)
+
+
+def test_edge_of_magnitude_only_and_with_gain():
+    freq = np.logspace(4, 8, 401)
+    h = 3.16 * np.abs(first_order(2.5e6, freq))
+    assert measure.edge_hz(freq, h) == pytest.approx(2.5e6, rel=0.005)
+
+
+def test_edge_of_fifth_order_butterworth():
+    freq = np.logspace(5, 7.5, 801)
+    h = 1 / np.sqrt(1 + (freq / 3.0e6) ** 10)
+    assert measure.edge_hz(freq, h) == pytest.approx(3.0e6, rel=0.002)
+    assert measure.attenuation_db(freq, h) == pytest.approx(10 * math.log10(1 + (8 / 3) ** 10), abs=0.05)
+
+
+def test_edge_missing_in_sweep_fails():
+    freq = np.logspace(4, 6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_hz(freq, first_order(3.0e6, freq))
+
+
+def test_rising_response_is_no_edge():
+    freq = np.logspace(4, 8, 401)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_hz(freq, 1 + 1j * freq / 3e6)
+
+
+def test_swapped_frequency_axis_fails():
+    freq = np.logspace(4, 8, 401)[::-1]
+    with pytest.raises(measure.MeasureError):
+        measure.edge_hz(freq, first_order(3.0e6, freq))
+
+
+def test_attenuation_sign():
+    freq = np.logspace(5, 7.5, 401)
+    h = first_order(1e6, freq)
+    assert measure.attenuation_db(freq, h) > 0
+    assert measure.attenuation_db(freq, h, pass_hz=8e6, stop_hz=1e6) < 0
+
+
+# IM3
+def two_tone(im3_low_dbc, im3_high_dbc, f1=1.9e6, f2=2.1e6, amplitude=0.3, span=20e-6, step=5e-9):
+    t = np.arange(0, span, step)
+    low = amplitude * 10 ** (im3_low_dbc / 20)
+    high = amplitude * 10 ** (im3_high_dbc / 20)
+    v = (1.2 + amplitude * np.sin(2 * math.pi * f1 * t) + amplitude * np.cos(2 * math.pi * f2 * t + 0.3)
+         + low * np.sin(2 * math.pi * (2 * f1 - f2) * t + 1.0) + high * np.sin(2 * math.pi * (2 * f2 - f1) * t))
+    return t, v
+
+
+def test_im3_known_answer():
+    t, v = two_tone(-45.0, -52.0)
+    dbc, tones, third = measure.im3_dbc(t, v, 1.9e6, 2.1e6)
+    assert dbc == pytest.approx(-45.0, abs=0.1)
+    assert tones == pytest.approx([0.3, 0.3], rel=1e-3)
+
+
+@pytest.mark.parametrize("low, high", [(-45.0, -60.0), (-60.0, -45.0)])
+def test_im3_takes_the_larger_product_in_either_order(low, high):
+    t, v = two_tone(low, high)
+    assert measure.im3_dbc(t, v, 1.9e6, 2.1e6)[0] == pytest.approx(-45.0, abs=0.1)
+
+
+def test_im3_against_the_smaller_tone():
+    t = np.arange(0, 20e-6, 5e-9)
+    v = (0.3 * np.sin(2 * math.pi * 1.9e6 * t) + 0.15 * np.sin(2 * math.pi * 2.1e6 * t)
+         + 0.0015 * np.sin(2 * math.pi * 1.7e6 * t))
+    assert measure.im3_dbc(t, v, 1.9e6, 2.1e6)[0] == pytest.approx(-40.0, abs=0.1)
+
+
+def test_im3_tracks_a_factor_of_two():
+    t, v = two_tone(-39.0, -80.0)
+    assert measure.im3_dbc(t, v, 1.9e6, 2.1e6)[0] == pytest.approx(-39.0, abs=0.1)
+
+
+def test_im3_on_nonuniform_samples():
+    t, v = two_tone(-45.0, -70.0)
+    rng = np.random.default_rng(7)
+    keep = np.sort(rng.choice(t.size, 2 * t.size // 3, replace=False))
+    assert measure.im3_dbc(t[keep], v[keep], 1.9e6, 2.1e6)[0] == pytest.approx(-45.0, abs=0.5)
+
+
+def test_im3_truncated_record_fails():
+    t, v = two_tone(-45.0, -52.0, span=3e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.im3_dbc(t, v, 1.9e6, 2.1e6)
+
+
+def test_im3_after_start_leaves_too_little():
+    t, v = two_tone(-45.0, -52.0, span=20e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.im3_dbc(t, v, 1.9e6, 2.1e6, start=17e-6)
+
+
+def test_im3_with_nan_fails():
+    t, v = two_tone(-45.0, -52.0)
+    v[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.im3_dbc(t, v, 1.9e6, 2.1e6)
+
+
+def test_single_tone_amplitude():
+    t = np.arange(0, 5e-6, 2e-9)
+    v = 0.8 + 0.0632 * np.sin(2 * math.pi * 1e6 * t + 0.4)
+    assert measure.tone_amplitudes(t, v, [1e6])[0] == pytest.approx(0.0632, rel=1e-3)
+
+
+# NOISE
+def test_noise_known_answer():
+    # 50 nV/rtHz at the output, gain 3.16, no source: 15.8 nV/rtHz at the input
+    assert measure.input_noise_nv(50e-9, 3.16) == pytest.approx(15.82, abs=0.01)
+
+
+def test_noise_subtracts_the_source():
+    assert measure.input_noise_nv(50e-9, 1.0, source_density=30e-9) == pytest.approx(40.0, abs=0.01)
+
+
+@pytest.mark.parametrize("args", [(50e-9, 0.0), (-1e-9, 3.0), (20e-9, 1.0, 30e-9), (math.nan, 1.0)])
+def test_noise_bad_input_fails(args):
+    with pytest.raises(measure.MeasureError):
+        measure.input_noise_nv(*args)
+
+
+# FILES
+def test_read_table_good(tmp_path):
+    freq = np.logspace(5, 7.5, 101)
+    h = first_order(3.0e6, freq)
+    path = tmp_path / "ac.txt"
+    path.write_text("".join(" %.6e  %.6e  %.6e\n" % (f, z.real, z.imag) for f, z in zip(freq, h)))
+    data = measure.read_table(path, 3)
+    assert data.shape[1] == 3
+    edge = measure.edge_hz(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    assert edge == pytest.approx(3.0e6, rel=0.01)
+
+
+@pytest.mark.parametrize("name", ["ac_truncated.txt", "ac_garbled.txt", "empty.txt"])
+def test_read_table_bad_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(CASES / name, 3)
+
+
+def test_read_table_missing_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "none.txt", 3)

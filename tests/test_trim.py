@@ -1,0 +1,175 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from etalif import trim
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+# The hand-worked codes below assume the design value of rho, whatever the module holds.
+@pytest.fixture(autouse=True)
+def design_rho(monkeypatch):
+    monkeypatch.setattr(trim, "RHO", 0.85)
+
+
+# KNOWN ANSWERS
+def test_window_is_512_reference_cycles():
+    assert trim.WINDOW_SECONDS == pytest.approx(31.2805e-6, rel=1e-5)
+
+
+def test_predict_edge_counts_both_edges():
+    # 221 edges in 31.28 us is 3.5325 MHz of oscillation, and 0.85 of that is 3.0027 MHz
+    assert trim.predict_edge(221) == pytest.approx(3.00265e6, rel=1e-5)
+    assert trim.predict_edge(100) == pytest.approx(1.358672e6, rel=1e-5)
+
+
+@pytest.mark.parametrize(
+    "code, edge",
+    [(7, 3.0e6), (0, 2.28660e6), (15, 3.83462e6), (1, 2.38741e6), (8, 3.10328e6)],
+)
+def test_edge_at_follows_slice_law(code, edge):
+    assert trim.edge_at(3.0e6, code) == pytest.approx(edge, rel=1e-5)
+
+
+def test_edge_rises_with_code():
+    edges = [trim.edge_at(3.0e6, code) for code in range(16)]
+    assert edges == sorted(edges)
+    assert edges[0] < 3.0e6 < edges[15]
+
+
+@pytest.mark.parametrize(
+    "edge7, code",
+    [
+        (3.0e6, 7),
+        # 3.77 MHz gives 3.0003 MHz at code 1 and 2.8735 MHz at code 0, while a plain linear law would pick 0
+        (3.77e6, 1),
+        (2.4e6, 14),
+        (4.5e6, 0),
+        (2.0e6, 15),
+    ],
+)
+def test_nearest_code(edge7, code):
+    assert trim.nearest_code(edge7) == code
+
+
+@pytest.mark.parametrize(
+    "count, code",
+    [
+        (150, 15),
+        (160, 15),
+        (200, 10),
+        (221, 7),
+        (250, 4),
+        (277, 1),
+        (300, 0),
+        (330, 0),
+    ],
+)
+def test_pick_code_across_range(count, code):
+    assert trim.pick_code(count) == code
+
+
+# BOUNDARIES IN BOTH ORDERS
+# The 6/7 boundary lies at a count of 224.66, the 0/1 at 283.45 and the 14/15 at 175.15. Just below a
+# boundary the nearest edge is above 3 MHz, and just above it the nearest edge is below 3 MHz.
+@pytest.mark.parametrize(
+    "count, code, nearest_is_above",
+    [
+        (224, 7, True),
+        (225, 6, False),
+        (283, 1, True),
+        (284, 0, False),
+        (175, 15, True),
+        (176, 14, False),
+    ],
+)
+def test_pick_code_either_side_of_boundary(count, code, nearest_is_above):
+    assert trim.pick_code(count) == code
+    assert (trim.edge_at(trim.predict_edge(count), code) > trim.TARGET_HZ) == nearest_is_above
+
+
+def test_pick_code_is_the_nearest_of_all_codes():
+    for count in range(150, 331):
+        edge7 = trim.predict_edge(count)
+        errors = [abs(trim.edge_at(edge7, code) - trim.TARGET_HZ) for code in range(16)]
+        assert errors[trim.pick_code(count)] == min(errors)
+
+
+# REFUSED READ-BACKS
+@pytest.mark.parametrize(
+    "count, done, overflow",
+    [
+        (0, True, False),
+        (149, True, False),
+        (331, True, False),
+        (511, True, True),
+        (511, True, False),
+        (600, True, False),
+        (188, True, True),   # 700 edges wrapped to a slow-looking 188
+        (221, False, False),
+        (221, 0, 0),
+        (221, None, False),
+        (221, True, "x"),
+        (221, True, 2),
+    ],
+)
+def test_pick_code_refuses(count, done, overflow):
+    with pytest.raises(trim.TrimError):
+        trim.pick_code(count, done=done, overflow=overflow)
+
+
+@pytest.mark.parametrize("count", [None, "x", "1z0", "", 12.5, -1, float("nan"), float("inf"), True, [221]])
+def test_garbled_count_is_refused(count):
+    with pytest.raises(trim.TrimError):
+        trim.pick_code(count)
+    with pytest.raises(ValueError):
+        trim.predict_edge(count)
+
+
+def test_prediction_stops_at_full_scale():
+    assert trim.predict_edge(511) == pytest.approx(6.942814e6, rel=1e-5)
+    for count in (512, 600, 1023):
+        with pytest.raises(trim.TrimError):
+            trim.predict_edge(count)
+
+
+def test_text_and_float_read_backs_are_accepted():
+    assert trim.pick_code("221", done="1", overflow="0") == 7
+    assert trim.pick_code(221.0) == 7
+
+
+@pytest.mark.parametrize("edge7, code", [(0.0, 7), (-3e6, 7), (3e6, 16), (3e6, -1), (3e6, 7.5), ("3e6", 7)])
+def test_edge_at_refuses_bad_arguments(edge7, code):
+    with pytest.raises(trim.TrimError):
+        trim.edge_at(edge7, code)
+
+
+# COMMAND LINE
+def run_trim(*arguments):
+    return subprocess.run(
+        [sys.executable, "-m", "etalif.trim", *arguments],
+        capture_output=True,
+        text=True,
+        cwd=ROOT,
+        timeout=60,
+    )
+
+
+def test_command_line_prints_code():
+    run = run_trim("277", "--done", "1", "--overflow", "0")
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == str(trim.pick_code(277))
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [["221", "--done", "0"], ["511", "--overflow", "1"], ["1z0"], ["600"], ["221", "--done", "x"]],
+)
+def test_command_line_refuses(arguments):
+    run = run_trim(*arguments)
+    assert run.returncode != 0
+    assert run.stdout == ""
+    assert "trim:" in run.stderr
