@@ -9,12 +9,12 @@ CELLS    := etalif_bias etalif_ifa etalif_gm etalif_testosc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAIN_BENCHES := function trim im3 testmode
 
-.PHONY: all deps netlists schematics rtl benches test pytest signoff prototype clean
+.PHONY: all deps netlists schematics rtl benches blocks test pytest signoff prototype clean
 all: deps netlists rtl benches
 
 # Python packages the benches and tests import
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 netlists: $(NETLISTS)
 
@@ -45,6 +45,42 @@ schematics:
 
 benches: netlists rtl
 	@for bench in $(MAIN_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# BLOCK DECKS AT EACH CORNER
+# The decks are written for tt; ss and ff also take the kit's resistor and capacitor corners.
+KIT_PARAMS := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous
+BLOCKS_DIR := build/blocks
+BLOCK_DECKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+BLOCK_LOGS := $(foreach corner,tt ss ff,$(BLOCK_DECKS:%=$(BLOCKS_DIR)/%_$(corner).log))
+DECK_INCLUDE := -e 's|^\.include \.\./\.\./|.include $(CURDIR)/|'
+
+$(BLOCKS_DIR)/%_tt.sp: benches/blocks/%.sp
+	@mkdir -p $(@D)
+	sed $(DECK_INCLUDE) $< > $@
+
+$(BLOCKS_DIR)/%_ss.sp: benches/blocks/%.sp
+	@mkdir -p $(@D)
+	sed $(DECK_INCLUDE) -e 's/^\.temp 27$$/.temp -40/' -e 's/^\.param supply=1\.8$$/.param supply=1.7/' \
+	    -e 's|^\.lib \(.*\) tt$$|.lib \1 ss\n.include $(KIT_PARAMS)/parameters_res_high.spice\n.include $(KIT_PARAMS)/parameters_cap_high.spice|' $< > $@
+
+$(BLOCKS_DIR)/%_ff.sp: benches/blocks/%.sp
+	@mkdir -p $(@D)
+	sed $(DECK_INCLUDE) -e 's/^\.temp 27$$/.temp 85/' -e 's/^\.param supply=1\.8$$/.param supply=1.9/' \
+	    -e 's|^\.lib \(.*\) tt$$|.lib \1 ff\n.include $(KIT_PARAMS)/parameters_res_low.spice\n.include $(KIT_PARAMS)/parameters_cap_low.spice|' $< > $@
+
+.PRECIOUS: $(BLOCKS_DIR)/%.sp
+
+$(BLOCKS_DIR)/.spiceinit: .spiceinit
+	@mkdir -p $(@D)
+	cp $< $@
+
+# an error, a failed measure or a deck that printed no figure fails the run
+$(BLOCKS_DIR)/%.log: $(BLOCKS_DIR)/%.sp $(BLOCKS_DIR)/.spiceinit $(NETLISTS)
+	cd $(@D) && ngspice -b $*.sp > $*.out 2>&1
+	! grep -E 'Error|failed|no such' $(@D)/$*.out
+	grep -E '^RESULT |^[a-z_0-9]+ = ' $(@D)/$*.out > $@
+
+blocks: $(BLOCK_LOGS)
 
 prototype:
 	$(PYTHON) -m etalif.prototype

@@ -3,12 +3,12 @@
 .include ../spice/etalif_channel.sp
 
 .param code=7 emf1=0 emf2=0 f1=1.9meg f2=2.1meg tone_start=20u
-.param ramp=5u test_on=1 test_rise=1e3 test_fall=2e3
+.param ramp=5u test_on=1 test_rise=1e3 test_fall=2e3 dc_on=0
 .param bit0='code-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
 .param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)'
 
 * SUPPLY
-vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vsupply vdd 0 dc {dc_on*vdd} pwl(0 0 {ramp} {vdd})
 
 * SOURCE
 * A passive mixer: a floating EMF behind 2 x 200 ohm, whose common mode the channel sets.
@@ -23,11 +23,12 @@ cloadn outn 0 0.3p
 
 * PINS
 * Static pins follow the supply ramp, as a logic driver on the same supply would.
-* The dc values serve the operating points of .ac and .noise.
-vtrim0 t0s 0 dc {bit0*vdd} pwl(0 0 {ramp} {bit0*vdd})
-vtrim1 t1s 0 dc {bit1*vdd} pwl(0 0 {ramp} {bit1*vdd})
-vtrim2 t2s 0 dc {bit2*vdd} pwl(0 0 {ramp} {bit2*vdd})
-vtrim3 t3s 0 dc {bit3*vdd} pwl(0 0 {ramp} {bit3*vdd})
+* With dc_on=1 the dc values serve the operating points of .ac and .noise; a transient
+* starts from 0 V and ramps.
+vtrim0 t0s 0 dc {dc_on*bit0*vdd} pwl(0 0 {ramp} {bit0*vdd})
+vtrim1 t1s 0 dc {dc_on*bit1*vdd} pwl(0 0 {ramp} {bit1*vdd})
+vtrim2 t2s 0 dc {dc_on*bit2*vdd} pwl(0 0 {ramp} {bit2*vdd})
+vtrim3 t3s 0 dc {dc_on*bit3*vdd} pwl(0 0 {ramp} {bit3*vdd})
 rtrim0 t0s t0 1k
 rtrim1 t1s t1 1k
 rtrim2 t2s t2 1k

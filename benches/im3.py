@@ -5,6 +5,10 @@ import sys
 from etalif import channel, measure, prototype, sim
 
 
+# input node of each cell, in the order of prototype.design()["tails"]
+CELL_NODES = ["v1", "v3", "x2", "x2", "v3", "v5", "x4", "x4", "v5"]
+
+
 def search_code():
     """The code whose AC edge lies nearest the target."""
     edges = {}
@@ -15,12 +19,20 @@ def search_code():
 
 def main():
     code, edges = search_code()
-    dbc, tones, third = channel.twotone("im3_twotone", code, prototype.TONE_PEAK)
+    dbc, tones, third, peaks = channel.twotone("im3_twotone", code, prototype.TONE_PEAK)
+
+    # peak signal current over tail current, each cell at its own input node
+    ratios = {}
+    for index, (cell, gm, tail) in enumerate(prototype.design()["tails"]):
+        node = CELL_NODES[index]
+        ratios["peak_to_tail_%d" % index] = gm * peaks[node] / tail
+
     channel.print_figures({
         "im3_dbc": dbc,
         "im3_code": code,
         "im3_tone_v": min(tones),
-    })
+        "peak_to_tail_max": max(ratios.values()),
+    } | ratios | {"swing_%s_v" % node: peak for node, peak in peaks.items()})
 
 
 if __name__ == "__main__":

@@ -9,11 +9,12 @@ def main():
     count, done, overflow, t, v = channel.testmode("trim_testmode", at_production=True)
     code = trim.pick_code(count, done=done, overflow=overflow)
 
-    response = channel.ac("trim_ac", sorted({code, 7}), at_production=False)
+    codes = [code] + [7] * (code != 7)
+    response, operating_point = channel.ac("trim_ac", codes, at_production=False, operating_point=True)
     trimmed = channel.edge_figures(*response[code])
     untrimmed = channel.edge_figures(*response[7])
 
-    channel.print_figures({
+    channel.print_figures(operating_point | {
         "edge_mhz": trimmed["edge_mhz"],
         "atten_8mhz_db": trimmed["atten_8mhz_db"],
         "noise_nv": channel.noise("trim_noise", code),

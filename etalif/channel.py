@@ -22,14 +22,14 @@ def testmode(name, at_production, code=7):
     body = f"""
 .param code={code} test_on=1 test_rise={TEST_RISE} test_fall=1
 .include "{sim.ROOT / 'spice' / 'etalif_counter_cosim.sp'}"
-vclock clks 0 pulse(0 {{vdd}} 0.5u 1n 1n {0.5 / REFERENCE_HZ - 1e-9} {1 / REFERENCE_HZ})
+vclock clks 0 pulse(0 {{vdd}} 0.5u 2n 2n {0.5 / REFERENCE_HZ - 2e-9} {1 / REFERENCE_HZ})
 rclock clks clk 50
 vreset rsts 0 pwl(0 0 1u 0 1.002u {{vdd}})
 rreset rsts rst_n 1k
 xcounter vdd 0 clk rst_n tst osc count0 count1 count2 count3 count4 count5 count6 count7 count8 done overflow etalif_counter_cosim
 .options method=gear
 .control
-tran 2n {TEST_RUN:.4g} 0 4n
+tran 2n {TEST_RUN:.4g} 0 10n
 {{READS}}
 let vdiff = v(outp) - v(outn)
 linearize vdiff
@@ -105,25 +105,87 @@ def oscillation_hz(t, v, start):
     return (cross.size - 1) / (times[-1] - times[0])
 
 
+# OPERATING POINT
+GM_CELLS = ["xl2.xgm1a", "xl2.xgm1b", "xl2.xgm2a", "xl2.xgm2b",
+            "xl4.xgm1a", "xl4.xgm1b", "xl4.xgm2a", "xl4.xgm2b", "xterm"]
+SLICES = ["core", "slice1", "slice2", "slice4", "slice8"]
+NFET = "msky130_fd_pr__nfet_01v8"
+PFET = "msky130_fd_pr__pfet_01v8"
+
+
+def _device(path, model, name):
+    return f"@m.xdut.{path}.{model}[{name}]"
+
+
+def _operating_point_probes():
+    """Devices whose V_DS - V_DSAT and currents the operating point reports, by group."""
+    groups = {"pair": [], "tail": [], "load": [], "ifa": []}
+    for cell in GM_CELLS:
+        for side in "pn":
+            groups["pair"].append((f"xladder.{cell}.xmin_core_{side}", NFET))
+            groups["tail"].append((f"xladder.{cell}.xmtail_core_{side}", NFET))
+            groups["load"].append((f"xladder.{cell}.xmload_core_{side}", PFET))
+    for device in ("xm1", "xm3", "xm4"):
+        for side in "pn":
+            groups["ifa"].append((f"xifa.{device}{side}", NFET))
+    for side in "pn":
+        groups["ifa"].append((f"xifa.xm5{side}", PFET))
+    return groups
+
+
+def operating_point_lines():
+    """Control lines that print each probe's margin and each cell's load and tail currents at the op."""
+    lines = ["op"]
+    for group, devices in _operating_point_probes().items():
+        for index, (path, model) in enumerate(devices):
+            lines.append(f"let m_{group}{index} = abs({_device(path, model, 'vds')}) - abs({_device(path, model, 'vdsat')})")
+            lines.append(f"print m_{group}{index}")
+    for index, cell in enumerate(GM_CELLS):
+        loads = " + ".join(f"abs({_device(f'xladder.{cell}.xmload_{part}_p', PFET, 'id')})" for part in SLICES)
+        tails = " + ".join(f"abs({_device(f'xladder.{cell}.xmtail_{part}_p', NFET, 'id')})" for part in SLICES)
+        lines.append(f"let split{index} = ({loads})/({tails}) - 1")
+        lines.append(f"print split{index}")
+    return "\n".join(lines)
+
+
+def operating_point_figures(log):
+    """Smallest V_DS - V_DSAT of each group (mV) and the largest load-current split (%)."""
+    figures = {}
+    for group, devices in _operating_point_probes().items():
+        names = [f"m_{group}{index}" for index in range(len(devices))]
+        figures[f"headroom_{group}_mv"] = 1e3 * min(_printed(log, names).values())
+    names = [f"split{index}" for index in range(len(GM_CELLS))]
+    figures["cm_split_pct"] = 100 * max(abs(value) for value in _printed(log, names).values())
+    return figures
+
+
 # AC AND NOISE
-def ac(name, codes, at_production):
-    """Differential response from the source EMF at each trim code: {code: (freq, h)}."""
+def ac(name, codes, at_production, operating_point=False):
+    """Differential response from the source EMF at each trim code: {code: (freq, h)}.
+
+    With operating_point, the op of the first code is reported too, as a second value.
+    """
     loops = "\n".join(f"""alterparam code={code}
 reset
 {AC_SWEEP}
 wrdata {name}_{code}.txt v(outp,outn)
 """ for code in codes)
+    first = f"alterparam code={codes[0]}\nreset\n{operating_point_lines()}" if operating_point else ""
     body = f"""
+.param dc_on=1
 .control
+{first}
 {loops}
 .endc
 """
-    sim.run(name, sim.deck("* ETALIF response", body, at_production))
+    log = sim.run(name, sim.deck("* ETALIF response", body, at_production))
     folder = sim.corner()["folder"]
     result = {}
     for code in codes:
         data = measure.read_table(folder / f"{name}_{code}.txt", 3, min_rows=50)
         result[code] = (data[:, 0], data[:, 1] + 1j * data[:, 2])
+    if operating_point:
+        return result, operating_point_figures(log)
     return result
 
 
@@ -133,7 +195,7 @@ def noise(name, code, at_production=False, freq=1e6):
     Both densities are taken at freq alone, so their ratio is the gain from the EMF.
     """
     body = f"""
-.param code={code}
+.param code={code} dc_on=1
 .options sparse
 .control
 noise v(outp,outn) vtone1 lin 1 {freq:g} {freq:g}
@@ -148,19 +210,40 @@ print onoise_spectrum inoise_spectrum
 
 
 # TWO-TONE
+# differential nodes of the ladder, as the channel names them
+NODES = {
+    "v1": ("xdut.n1p", "xdut.n1n"),
+    "v3": ("xdut.xladder.n3p", "xdut.xladder.n3n"),
+    "x2": ("xdut.xladder.xl2.xp", "xdut.xladder.xl2.xn"),
+    "v5": ("outp", "outn"),
+    "x4": ("xdut.xladder.xl4.xp", "xdut.xladder.xl4.xn"),
+}
+
+
 def twotone(name, code, emf, f1=1.9e6, f2=2.1e6, start=25e-6, stop=35e-6):
+    """IM3 at the output and the peak differential swing of each ladder node after start.
+
+    Returns (dBc, tone amplitudes, product amplitudes, {node: peak V}).
+    """
+    lets = "\n".join(f"let {node} = v({p}) - v({n})" for node, (p, n) in NODES.items())
     body = f"""
 .param code={code} emf1={emf} emf2={emf} f1={f1} f2={f2} tone_start=10u
 .control
 tran 2n {stop:.4g} 0 5n
-let vdiff = v(outp) - v(outn)
-linearize vdiff
-wrdata {name}_wave.txt vdiff
+{lets}
+linearize {' '.join(NODES)}
+wrdata {name}_wave.txt {' '.join(NODES)}
 .endc
 """
     sim.run(name, sim.deck("* ETALIF two-tone", body))
-    wave = measure.read_table(sim.corner()["folder"] / f"{name}_wave.txt", 2, min_rows=1000)
-    return measure.im3_dbc(wave[:, 0], wave[:, 1], f1, f2, start=start)
+    # wrdata repeats the time column before every vector
+    wave = measure.read_table(sim.corner()["folder"] / f"{name}_wave.txt", 2 * len(NODES), min_rows=1000)
+    t = wave[:, 0]
+    columns = {node: wave[:, 2 * index + 1] for index, node in enumerate(NODES)}
+    keep = t >= start
+    peaks = {node: float(np.max(np.abs(v[keep]))) for node, v in columns.items()}
+    dbc, tones, third = measure.im3_dbc(t, columns["v5"], f1, f2, start=start)
+    return dbc, tones, third, peaks
 
 
 def edge_figures(freq, h):

@@ -8,7 +8,7 @@ WINDOW_SECONDS = 512 / CLOCK_HZ   # 31.28 us
 FULL_SCALE = 511
 COUNT_RANGE = (150, 330)
 
-RHO = 0.85              # normal-mode edge over oscillation frequency, code 7
+RHO = 0.878             # normal-mode edge over oscillation frequency, code 7, typical corner
 TARGET_HZ = 3.0e6
 SLICE_EXPONENT = 1.1
 CORE_UNITS = 25

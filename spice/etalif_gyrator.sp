@@ -1,7 +1,7 @@
 * Floating gyrator inductor between nodes a and b, L = C_X/(gm1*gm2)
 
 .subckt etalif_gyrator vdd vss ap an bp bn vcm vbn vbs0 vbs1 vbs2 vbs3
-+ gm1=137u gm2=149u taila=56u tailb=73u tailx=77u cxside=55
++ gm1=137u gm2=149u taila=56u tailb=73u tailx=77u cxside=53.47
 
 * GM1: JOINED NODES INTO X
 xgm1a vdd vss ap an xp xn vcm vbn vbs0 vbs1 vbs2 vbs3 lg1a lg1a etalif_gm gm={gm1} itail={taila}

@@ -3,9 +3,11 @@
 .include etalif_gyrator.sp
 
 .subckt etalif_ladder vdd vss n1p n1n n5p n5n vcm vbn vbs0 vbs1 vbs2 vbs3 vbnt vbst0 vbst1 vbst2 vbst3
-+ c1side=34 c3side=61.3 c5side=33.5 cx2side=55 cx4side=55
++ c1side=33.05 c3side=59.6 c5side=32.57 cx2side=53.47 cx4side=53.47
 
 * SHUNT CAPACITORS
+* Every capacitor is 5.5 % below its prototype value (sides x0.972), which takes out the cells'
+* own capacitance: with the prototype values the typical corner gave 2.84 MHz at code 7.
 xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w={c1side} l={c1side}
 xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w={c1side} l={c1side}
 xc3a n3p n3n sky130_fd_pr__cap_mim_m3_1 w={c3side} l={c3side}

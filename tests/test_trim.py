@@ -7,6 +7,7 @@ import pytest
 from etalif import trim
 
 ROOT = Path(__file__).resolve().parents[1]
+SHIPPED_RHO = trim.RHO
 
 
 # The hand-worked codes below assume the design value of rho, whatever the module holds.
@@ -158,7 +159,9 @@ def run_trim(*arguments):
     )
 
 
-def test_command_line_prints_code():
+def test_command_line_prints_code(monkeypatch):
+    # the command runs in its own process, with the shipped rho
+    monkeypatch.setattr(trim, "RHO", SHIPPED_RHO)
     run = run_trim("277", "--done", "1", "--overflow", "0")
     assert run.returncode == 0, run.stderr
     assert run.stdout.strip() == str(trim.pick_code(277))

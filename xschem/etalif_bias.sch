@@ -48,9 +48,11 @@ C {lab_pin.sym} 420 0 0 0 {name=l27 lab=vss}
 T {vbn reference diode: 5/2 at 5 uA,
 every tail in the channel mirrors it} 460 -20 0 0 0.2 0.2 {}
 T {START-UP} 600 -320 0 0 0.4 0.4 {}
-T {MS1 is a weak pull-up (0.3 uA). With no core current,
-ns rises and MS3 pulls nb down. Once na reaches a V_GS,
-MS2 holds ns low and MS3 is off.} 600 -290 0 0 0.2 0.2 {}
+T {MS1 is a weak pull-up (0.1 uA). With no core current,
+ns rises and MS3 pulls nb to vss, which turns the PMOS
+mirror fully on. Once na reaches a V_GS, MS2 holds ns
+low and MS3 is off. MS3 must not tie nb to na: at ss and
+-40 C that held the core at 0.3 uA with na below MS2's V_T.} 600 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MS1 L=20 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 0 {name=l28 lab=vdd}
 C {lab_pin.sym} 580 -200 0 0 {name=l29 lab=vss}
@@ -64,7 +66,7 @@ C {lab_pin.sym} 620 0 0 0 {name=l35 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MS3 L=1 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l36 lab=nb}
 C {lab_pin.sym} 780 0 0 0 {name=l37 lab=ns}
-C {lab_pin.sym} 820 30 0 0 {name=l38 lab=na}
+C {lab_pin.sym} 820 30 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l39 lab=vss}
 T {COMMON-MODE LEVELS} 1000 -320 0 0 0.4 0.4 {}
 T {vcm = 2/3 vdd and vcmi = 11/18 vdd: 1.20 V and 1.10 V at 1.8 V.

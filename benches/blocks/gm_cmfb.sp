@@ -1,6 +1,6 @@
 ETALIF transconductor common-mode loop gain on a shared node
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/build/netlist/etalif_gm.spice
+.include ../../build/netlist/etalif_gm.spice
 .temp 27
 .param supply=1.8
 

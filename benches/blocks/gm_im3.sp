@@ -1,6 +1,6 @@
 ETALIF transconductor two-tone intermodulation into 7 kohm
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/build/netlist/etalif_gm.spice
+.include ../../build/netlist/etalif_gm.spice
 .temp 27
 .param supply=1.8
 .param tone=0.20

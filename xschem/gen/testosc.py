@@ -4,7 +4,7 @@ from schgen import write_cell
 S = dict(
     ng_w=16, ng_l=1, ng_tail_w=6,
     kick_w=2, rk_l=170, ck=20,
-    cmp_w=4, cmp_l=1, cmp_tail_w=5, pb_w=2, pb_l=2,
+    cmp_w=4, cmp_l=1, cmp_tail_w=5, pb_sink_w=2.5, pb_w=2, pb_l=2,
 )
 if len(sys.argv) > 2:
     S.update(json.loads(sys.argv[2]))
@@ -47,7 +47,7 @@ dev.append(fet("nfet", "M6B", "vdd", "n5n", "ctail", S["cmp_w"], S["cmp_l"]))
 dev.append(fet("nfet", "M7", "ctail", "test", "csink", 1, 0.15))
 dev.append(fet("nfet", "M8", "csink", "vbn", "vss", S["cmp_tail_w"], 2))
 dev.append(fet("nfet", "M9", "pbias", "test", "psink", 1, 0.15))
-dev.append(fet("nfet", "M10", "psink", "vbn", "vss", S["ng_tail_w"], 2))
+dev.append(fet("nfet", "M10", "psink", "vbn", "vss", S["pb_sink_w"], 2))
 dev.append(fet("pfet", "M11", "pbias", "pbias", "vdd", S["pb_w"], S["pb_l"]))
 dev.append(fet("pfet", "M12", "compare", "pbias", "vdd", S["pb_w"], S["pb_l"]))
 dev.append(fet("pfet", "M13", "pbias", "test", "vdd", 0.42, 0.15))
