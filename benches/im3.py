@@ -1,8 +1,6 @@
 """Trim by an AC search at 27 C and 1.8 V, then the two-tone test at the corner."""
 
-import sys
-
-from etalif import channel, measure, prototype, sim
+from etalif import channel, measure, prototype
 
 
 # input node of each cell, in the order of prototype.design()["tails"]
@@ -36,8 +34,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, measure.MeasureError) as error:
-        print("im3 bench failed: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    channel.run_bench(main, "im3")

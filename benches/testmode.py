@@ -1,8 +1,6 @@
 """Test mode at the corner, code 7: start-up and how well the count predicts the edge."""
 
-import sys
-
-from etalif import channel, measure, sim, trim
+from etalif import channel, measure, trim
 
 
 def main():
@@ -23,8 +21,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, measure.MeasureError, trim.TrimError) as error:
-        print("testmode bench failed: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    channel.run_bench(main, "testmode")

@@ -1,8 +1,6 @@
 """Production trim at 27 C and 1.8 V of the corner's process, then the response at the corner."""
 
-import sys
-
-from etalif import channel, measure, sim, trim
+from etalif import channel, trim
 
 
 def main():
@@ -25,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, measure.MeasureError, trim.TrimError) as error:
-        print("trim bench failed: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    channel.run_bench(main, "trim")

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it.
+The architecture (ETALIF architecture) was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases by hand (headroom, range, stability and start-up at
 the worst corner, the logic's sequences, the CPU time of the longest run) and
-reported only faults they could show. A second reading of the plan and the
+reported only faults they could show. A second reading of the architecture and the
 specification added cases R1 to R5, again without simulation. The table keeps
 each fault, how serious it was, the fix, and the test or run that covers it.
 Where a run is named, the figure comes from ``signoff run`` on
@@ -127,5 +127,7 @@ Where a run is named, the figure comes from ``signoff run`` on
        side, and an 8 uA amplifier's pole near 10 MHz leaves about 10 deg of
        phase margin.
      - blocking
-     - See the ``gm_cmfb_stability`` row.
-     - ``stability`` bench at every corner.
+     - 0.5 pF of MIM from each output to the load-gate line of every cell, a
+       fast common-mode path whose differential share (0.25 pF) the ladder's
+       capacitors absorb. The loop on node 5 shows 69 to 74 deg.
+     - ``stability`` bench at every corner (``gm_cmfb_stability`` row).

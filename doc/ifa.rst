@@ -224,7 +224,7 @@ IM3 from -58.5 to -72.3 dBc at tt, so the figure is not a numerical floor.
 Noise
 -----
 
-The noise is above the plan's 11.1 nV/rtHz for the amplifier. At tt and 1 MHz
+The noise is above the 11.1 nV/rtHz that the noise budget of ETALIF architecture (Budgets) gives for the amplifier. At tt and 1 MHz
 the input-referred parts are:
 
 .. list-table::
@@ -279,7 +279,7 @@ Design notes
 - Every bench copy needs its own ``vbn`` reference. When four copies in the
   loop deck shared one diode, the common-mode loop gain showed a false pole at
   25 kHz.
-- The idle current is 0.454 mA against the plan's 0.43 mA. The folded
+- The idle current is 0.454 mA against the 0.43 mA of the power budget. The folded
   common-mode amplifier, its cmo mirror and the pbias line take 39 uA.
 
 Not yet run: mismatch samples, the supply corners apart from those of the

@@ -9,8 +9,9 @@ mode and turn the oscillation into a logic signal. All three are off when
 ``test`` is low, and then the cell draws only leakage and ``osc`` is low.
 
 - **Negative conductance.** The cross-coupled pair M3A/M3B sits on
-  ``n5p``/``n5n`` with a 2.5 uA tail (M2, a mirror of ``vbn``, switched by M1).
-  In weak inversion it gives -G of about 0.12/Rt, and its saturation sets the
+  ``n5p``/``n5n`` with a 6 uA tail (M2, a mirror of ``vbn``, switched by M1).
+  In weak inversion it gives -G of about 0.3/Rt, enough above the loss of the
+  transconductors on node 5 and X4, and its saturation sets the
   amplitude. Its DC current is taken from node 5, so the ladder's loads supply
   it.
 - **Kick.** When ``test`` rises, the NOR of ``testb`` and the RC-delayed
@@ -65,7 +66,7 @@ Sizes
      - -G pair, weak inversion at 1.25 uA each
    * - M2, M1
      - 2.5/2, 1/0.15
-     - 2.5 uA tail and its switch
+     - 6 uA tail and its switch
    * - M5, M4
      - 2/2, 1/0.15
      - 2 uA kick sink and its switch
@@ -170,10 +171,10 @@ Design notes
 - With W = 4 um the pair was not deep in weak inversion and grew at
   tau = 1.35 us. At W = 16 um, tau is 1.1 us. The growth depends on the damping
   of the real ladder, so the channel bench must confirm the start-up time.
-- On this resonator the amplitude settles at 0.32 to 0.34 V, above the 0.25 V
-  that the plan expects in the channel. The amplitude scales with the tail
-  current and the node's loss resistance, and the ladder's damping sets the
-  latter, so we keep the 2.5 uA tail until the channel run shows the amplitude.
+- On this resonator the 2.5 uA tail of the first cut settled at 0.32 to
+  0.34 V. In the channel the transconductors add loss at node 5 and X4, and
+  2.5 uA did not oscillate at all, so the tail is now 6 uA, which settles near
+  0.25 V in the channel (see ``doc/failures/testmode_decay.rst``).
 - The comparator has no PMOS diode load because, as in the IF amplifier's
   common-mode amplifier, a PMOS diode at ss sits only about 30 mV above the
   source of an NMOS pair whose gates are at 1.2 V.

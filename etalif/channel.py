@@ -1,10 +1,11 @@
 """Channel runs shared by the command benches: test mode with the counter, AC, noise and two-tone."""
 
 import math
+import sys
 
 import numpy as np
 
-from etalif import measure, sim
+from etalif import measure, sim, trim
 
 REFERENCE_HZ = 16.368e6
 TEST_RISE = 10e-6
@@ -259,3 +260,12 @@ def print_figures(figures):
         if not math.isfinite(value):
             raise measure.MeasureError("%s is not finite" % name)
         print("%s = %.6g" % (name, value))
+
+
+def run_bench(main, name):
+    """Run a bench; a failed simulation, measurement or trim exits non-zero with its reason."""
+    try:
+        main()
+    except (sim.SimulationError, measure.MeasureError, trim.TrimError) as error:
+        print("%s bench failed: %s" % (name, error), file=sys.stderr)
+        sys.exit(1)

@@ -18,15 +18,7 @@ module etalif_counter_reset_tb;
     int samples = 0;
     int seed = 20261;
 
-    etalif_counter dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .test     (test),
-        .osc      (osc),
-        .count    (count),
-        .done     (done),
-        .overflow (overflow)
-    );
+    etalif_counter dut (.*);
 
     // CLOCK AND RESET
     // rst_n is driven from an initial block rather than its declaration, so that it falls from x at time 0.

@@ -20,15 +20,7 @@ module etalif_counter_tb;
     real half_period = 0.0;   // ns, 0 stops the oscillator
     int  failures = 0;
 
-    etalif_counter dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .test     (test),
-        .osc      (osc),
-        .count    (count),
-        .done     (done),
-        .overflow (overflow)
-    );
+    etalif_counter dut (.*);
 
     // REFERENCE CLOCK
     always #(500.0 / CLOCK_MHZ) clk = ~clk;

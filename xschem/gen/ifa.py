@@ -1,5 +1,5 @@
 import json, sys
-from schgen import write_cell
+from schgen import wire_loads, write_cell
 
 S = dict(
     m1_w=240, m1_l=1.5, m1_nf=24,
@@ -46,8 +46,7 @@ dev.append(nf("nfet", "M12A", "sensea", "sensea", "vss", S["cmn_w"], 1, 1))
 dev.append(nf("nfet", "M12B", "senseb", "senseb", "vss", S["cmn_w"], 1, 1))
 dev.append(nf("nfet", "M11", "cmo", "sensea", "vss", S["cmm_w"], 1, S["cmm_nf"]))
 dev.append(nf("pfet", "M10", "cmo", "cmo", "vdd", S["cmd_w"], 1, 1))
-for net, val in (("fbpi", "10f"), ("fbni", "10f"), ("cmi", "20f"), ("outp", "20f"), ("outn", "20f"), ("xp", "10f"), ("xn", "10f"), ("pbias", "20f")):
-    dev.append(("wire", "CW_" + net, {"p": net, "m": "vss"}, {"value": val}))
+dev += wire_loads((("fbpi", "10f"), ("fbni", "10f"), ("cmi", "20f"), ("outp", "20f"), ("outn", "20f"), ("xp", "10f"), ("xn", "10f"), ("pbias", "20f")))
 
 notes = {
     "M1P": "wide for gm and low 1/f noise",

@@ -48,6 +48,11 @@ def device_line(kind, name, x, y, params):
     return "C {%s} %d %d 0 0 {%s}" % (sym, x, y, body)
 
 
+def wire_loads(loads):
+    """Wire-load estimates, one capacitor to vss for each (net, value)."""
+    return [("wire", "CW_" + net, {"p": net, "m": "vss"}, {"value": value}) for net, value in loads]
+
+
 def write_cell(path, ports, devices, texts=(), params=None, columns=6, notes=None, generator=None):
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}"]
     lines.append("S {%s}" % ("*params " + params if params else ""))

@@ -1,5 +1,5 @@
 import json, sys
-from schgen import write_cell
+from schgen import wire_loads, write_cell
 
 S = dict(
     ng_w=16, ng_l=1, ng_tail_w=6,
@@ -56,8 +56,7 @@ dev += inverter("3", "compare", "compareb")
 dev += inverter("4", "compareb", "squared")
 dev += nor("5", "testb", "squared", "osc", wn=0.84, wp=3.36)
 
-for net, val in (("n5p", "10f"), ("n5n", "10f"), ("vbn", "10f"), ("osc", "5f")):
-    dev.append(("wire", "CW_" + net, {"p": net, "m": "vss"}, {"value": val}))
+dev += wire_loads((("n5p", "10f"), ("n5n", "10f"), ("vbn", "10f"), ("osc", "5f")))
 
 notes = {
     "M2": "6 uA tail: -G above the ladder's own loss, amplitude near 0.25 V",
