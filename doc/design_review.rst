@@ -100,15 +100,20 @@ Where a run is named, the figure comes from ``signoff run`` on
        typical part; IM3 may reach -39 dBc where no corner looks.
      - serious
      - Open: budget the ratio at -40 C and raise tails and degeneration within
-       the power and noise limits.
-     - Pending: im3 runs at -40 C on typical and fast process.
+       the power and noise limits. The case holds: -24.9 dBc at tt and -24.4
+       at ff at -40 C, against -31.3 and -35.0 at their own temperatures.
+     - ``im3_cold`` row of ``signoff/etalif.toml``, tt and ff at -40 C
+       (pending).
    * - R2
      - At 1.7 V and 85 C the hot bias current raises the PMOS load's V_DSAT to
        about 0.31 V, so a trimmed fast part leaves saturation at the positive
        peak.
      - serious
-     - Open: size loads and tails for 1.7 V at 85 C.
-     - Pending: im3 and edge runs at 1.7 V and 85 C on slow and fast process.
+     - Open for IM3: -35.3 dBc at ss and -32.6 at ff. The edge after trim
+       holds (2.93 and 2.88 MHz), and the loads keep 375 mV above V_DSAT at
+       the operating point, but the IF amplifier keeps only 49 mV at ff.
+     - ``im3_hot_low_supply`` (pending) and ``edge_hot_low_supply`` (met)
+       rows, ss and ff at 1.7 V and 85 C.
    * - R3
      - Reading the slice law as edge proportional to units picks code 0 for a
        code-7 edge of 3.77 MHz, where code 1 is right.
