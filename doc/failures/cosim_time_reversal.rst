@@ -10,7 +10,7 @@ Cause
   d_cosim had already handed the rejected time to Icarus, which cannot go back.
 
 Fix
-  The test-mode decks keep Gear. The reference clock's edges went from 2 ns to
-  5 ns instead, which saved about 20 % of the run time in a 25 us trial at tt
-  (4 min 20 s to 3 min 29 s on one core), and the bench treats any such error
-  line as a failed run.
+  The test-mode decks keep Gear, and the bench treats any such error line as a
+  failed run. The reference clock's edges went from 2 ns to 5 ns instead: in
+  25 us trials at tt, both under the trapezoidal method, that took the run from
+  4 min 20 s to 3 min 29 s on one core.
