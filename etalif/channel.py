@@ -23,13 +23,13 @@ def testmode(name, at_production, code=7):
     body = f"""
 .param code={code} test_on=1 test_rise={TEST_RISE} test_fall=1
 .include "{sim.ROOT / 'spice' / 'etalif_counter_cosim.sp'}"
-* reference clock from a buffer with 5 ns edges, through 50 ohm
-vclock clks 0 pulse(0 {{vdd}} 0.5u 5n 5n {0.5 / REFERENCE_HZ - 5e-9} {1 / REFERENCE_HZ})
+* Reference clock with 2 ns edges through 50 ohm. Slower edges made ngspice reject steps
+* that d_cosim had already passed to Icarus ("time reversal").
+vclock clks 0 pulse(0 {{vdd}} 0.5u 2n 2n {0.5 / REFERENCE_HZ - 2e-9} {1 / REFERENCE_HZ})
 rclock clks clk 50
 vreset rsts 0 pwl(0 0 1u 0 1.002u {{vdd}})
 rreset rsts rst_n 1k
 xcounter vdd 0 clk rst_n tst osc count0 count1 count2 count3 count4 count5 count6 count7 count8 done overflow etalif_counter_cosim
-* Gear, not trapezoidal: trapezoidal rejects steps that d_cosim has already passed to Icarus.
 .options method=gear
 .control
 tran 2n {TEST_RUN:.4g} 0 10n

@@ -1,16 +1,20 @@
-Counter co-simulation under trapezoidal integration
-===================================================
+Counter co-simulation and the reference clock's edges
+=====================================================
 
-To shorten the test-mode transient we tried the trapezoidal method in place of
-Gear. The ``testmode`` run at tt then stopped with "time reversal in Icarus Shim
-VPI" three times, although the count still came out near the right value.
+To shorten the test-mode transient we slowed the reference clock's edges from
+2 ns to 5 ns, and tried the trapezoidal method in place of Gear. Both runs at tt
+then printed "time reversal in Icarus Shim VPI" one to six times, which voids
+them, although the count still came out within one of the right value. A
+``signoff run`` of the trim bench with 5 ns edges and Gear showed it at tt and
+in all five mismatch samples, but not at ss.
 
 Cause
-  ngspice rejects and retries more steps under the trapezoidal method, and
-  d_cosim had already handed the rejected time to Icarus, which cannot go back.
+  ngspice rejected and retried time steps that d_cosim had already handed to
+  Icarus, which cannot step back. We did not find why the slower edge and the
+  trapezoidal method make that more likely.
 
 Fix
-  The test-mode decks keep Gear, and the bench treats any such error line as a
-  failed run. The reference clock's edges went from 2 ns to 5 ns instead: in
-  25 us trials at tt, both under the trapezoidal method, that took the run from
-  4 min 20 s to 3 min 29 s on one core.
+  The test-mode decks keep Gear and 2 ns edges, with which the first full
+  ``signoff run`` (eleven test-mode transients) printed no such error, and the
+  bench treats any error line as a failed run. The transient stays near 10 min
+  at tt on one core.
