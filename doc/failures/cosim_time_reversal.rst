@@ -2,16 +2,17 @@ Counter co-simulation and the reference clock's edges
 =====================================================
 
 To shorten the test-mode transient we slowed the reference clock's edges from
-2 ns to 5 ns, and tried the trapezoidal method in place of Gear. Both runs at tt
-then printed "time reversal in Icarus Shim VPI" one to six times, which voids
-them, although the count still came out within one of the right value. A
-``signoff run`` of the trim bench with 5 ns edges and Gear showed it at tt and
-in all five mismatch samples, but not at ss.
+2 ns to 5 ns, first with the trapezoidal method and then with Gear. Both
+full-length runs at tt printed "time reversal in Icarus Shim VPI" three times,
+which voids them, although the count still came out within one of the right
+value. A ``signoff run`` of the trim bench with 5 ns edges and Gear showed it at
+tt and in all five mismatch samples, but not at ss. Trials of 25 us, which end
+before the counter's window, showed none.
 
 Cause
   ngspice rejected and retried time steps that d_cosim had already handed to
-  Icarus, which cannot step back. We did not find why the slower edge and the
-  trapezoidal method make that more likely.
+  Icarus, which cannot step back. We did not find why the slower edge makes
+  that more likely.
 
 Fix
   The test-mode decks keep Gear and 2 ns edges, with which the first full
