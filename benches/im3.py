@@ -3,10 +3,6 @@
 from etalif import channel, measure, prototype
 
 
-# input node of each cell, in the order of prototype.design()["tails"]
-CELL_NODES = ["v1", "v3", "x2", "x2", "v3", "v5", "x4", "x4", "v5"]
-
-
 def search_code():
     """The code whose AC edge lies nearest the target."""
     edges = {}
@@ -21,8 +17,7 @@ def main():
 
     # peak signal current over tail current, each cell at its own input node
     ratios = {}
-    for index, (cell, gm, tail) in enumerate(prototype.design()["tails"]):
-        node = CELL_NODES[index]
+    for index, (cell, gm, tail, node) in enumerate(prototype.design()["tails"]):
         ratios["peak_to_tail_%d" % index] = gm * peaks[node] / tail
 
     channel.print_figures({

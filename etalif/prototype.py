@@ -103,7 +103,8 @@ def design(points=2001):
         ("L4 gm2 on X4 (to node 5)", gm["L4_gm2"], "x4"),
         ("load termination on node 5", gm["term"], "v5"),
     ]
-    tails = [(name, g_cell, TAIL_RATIO * g_cell * two_tone[node]) for name, g_cell, node in cells]
+    # (cell, Gm, tail per side, input node)
+    tails = [(name, g_cell, TAIL_RATIO * g_cell * two_tone[node], node) for name, g_cell, node in cells]
 
     # largest two-tone input near the edge that keeps every node within the swing limit
     edge = node_response([0.95 * EDGE_HZ, 1.05 * EDGE_HZ], values)
@@ -146,7 +147,7 @@ def report(result):
     lines.append("")
     lines.append("%-30s %9s %10s %10s" % ("cell", "Gm uS", "tail uA", "units"))
     total = 0.0
-    for name, g_cell, tail in result["tails"]:
+    for name, g_cell, tail, _ in result["tails"]:
         total += 2 * tail
         lines.append("%-30s %9.1f %10.1f %10d" % (name, g_cell * 1e6, tail * 1e6, UNITS_CODE7))
     lines.append("%-30s %9s %10.1f" % ("total tail current (both sides)", "", total * 1e6))
