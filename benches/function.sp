@@ -2,6 +2,7 @@ ETALIF function: power-up, code 7, 1 MHz tone of 20 mV
 .include fixture.sp
 .param emf1=20m f1=1meg tone_start=20u
 
+.save i(vsupply) v(outp) v(outn)
 .tran 5n 40u
 .meas tran idle_current avg i(vsupply) from=14u to=19u
 .meas tran power_mw param='-idle_current*vdd*1e3'

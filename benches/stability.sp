@@ -7,15 +7,17 @@ vsupply vdd 0 {vdd}
 vtrim0 t0 0 {vdd}
 vtrim1 t1 0 {vdd}
 vtrim2 t2 0 {vdd}
-xbias vdd 0 t0 t1 t2 0 0 vcm vcmi vbn vbs0 vbs1 vbs2 vbs3 vbnt vbst0 vbst1 vbst2 vbst3 etalif_bias
+xbias vdd 0 t0 t1 t2 0 0 vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_bias
 
 * TRANSCONDUCTOR COMMON-MODE LOOPS ON NODE 5
 * L4 gm2 and the load termination share node 5. Their loops are broken together at one
 * point, because a node held by the other closed loop shows no crossover of its own.
-xgmx vdd 0 vcm vcm n5p n5n vcm vbn vbs0 vbs1 vbs2 0 cmo lg etalif_gm gm=119.7u itail=67.8u
-xgmt vdd 0 n5p n5n n5n n5p vcm vbnt vbst0 vbst1 vbst2 0 cmo lg etalif_gm gm=142.9u itail=62.6u
-xc5a n5p n5n sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5
-xc5b n5n n5p sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5
+xgmx vdd 0 vcm vcm n5p n5n vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 cmo lg etalif_gm
++ wtail=8.87 lres=25.83
+xgmt vdd 0 n5p n5n n5n n5p vcm vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 cmo lg etalif_gm
++ wtail=8.034 lres=20.48
+xc5a n5p n5n sky130_fd_pr__cap_mim_m3_1 w=20.53 l=20.53
+xc5b n5n n5p sky130_fd_pr__cap_mim_m3_1 w=20.53 l=20.53
 cload5p n5p 0 0.3p
 cload5n n5n 0 0.3p
 vgmbreak lg cmo dc 0 ac 1
@@ -24,13 +26,13 @@ igminject 0 lg dc 0 ac 0
 * IF AMPLIFIER, ONE COPY FOR EACH INJECTION
 * Node 1 carries C1 and two transconductors, about 0.5 pF per side.
 .subckt ifaloaded vdd t0 t1 t2 cmo cmi fbpo fbpi fbno fbni
-xbias vdd 0 t0 t1 t2 0 0 vcm vcmi vbn vbs0 vbs1 vbs2 vbs3 vbnt vbst0 vbst1 vbst2 vbst3 etalif_bias
+xbias vdd 0 t0 t1 t2 0 0 vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_bias
 * floating source, as the mixer: the amplifier biases its own inputs
 vemf ep en 0
 rsp ep inp 200
 rsn en inn 200
-xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=34 l=34
-xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=24.50 l=24.50
+xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=24.50 l=24.50
 cgmp n1p 0 0.5p
 cgmn n1n 0 0.5p
 xifa vdd 0 inp inn n1p n1n vcmi vcm vbn cmo cmi fbpo fbpi fbno fbni etalif_ifa

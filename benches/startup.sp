@@ -4,18 +4,18 @@ ETALIF bias start-up with 1 us and 1 ms supply ramps
 * transconductors and the IF amplifier (about 300 unit mirrors) and the
 * common-mode inputs.
 .subckt biasload itail vbn vcm vcmi
-xtails itail vbn 0 0 sky130_fd_pr__nfet_01v8 w=1500 l=2 nf=100
+xtails itail vbn 0 0 sky130_fd_pr__nfet_01v8 w=1500 l=4 nf=100
 ccm vcm 0 1p
 ccmi vcmi 0 0.5p
 .ends
 
 vfast vddf 0 pwl(0 0 1u {vdd})
-xfast vddf 0 0 0 0 0 0 vcmf vcmif vbnf s0f s1f s2f s3f tf t0f t1f t2f t3f etalif_bias
+xfast vddf 0 0 0 0 0 0 vcmf vcmif vbnf tf ef0 ef1 ef2 ef3 ebf0 ebf1 ebf2 ebf3 etalif_bias
 vfastload vddf itailf 0
 xfastload itailf vbnf vcmf vcmif biasload
 
 vslow vdds 0 pwl(0 0 1m {vdd})
-xslow vdds 0 0 0 0 0 0 vcms vcmis vbns s0s s1s s2s s3s ts t0s t1s t2s t3s etalif_bias
+xslow vdds 0 0 0 0 0 0 vcms vcmis vbns ts es0 es1 es2 es3 ebs0 ebs1 ebs2 ebs3 etalif_bias
 vslowload vdds itails 0
 xslowload itails vbns vcms vcmis biasload
 

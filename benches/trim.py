@@ -12,10 +12,10 @@ def main():
     trimmed = channel.edge_figures(*response[code])
     untrimmed = channel.edge_figures(*response[7])
 
-    channel.print_figures(operating_point | {
+    noise = channel.noise_figures(*channel.noise("trim_noise", code))
+    channel.print_figures(operating_point | noise | {
         "edge_mhz": trimmed["edge_mhz"],
         "atten_8mhz_db": trimmed["atten_8mhz_db"],
-        "noise_nv": channel.noise("trim_noise", code),
         "edge_untrimmed_mhz": untrimmed["edge_mhz"],
         "trim_count": count,
         "trim_code": code,

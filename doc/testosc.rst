@@ -9,14 +9,15 @@ mode and turn the oscillation into a logic signal. All three are off when
 ``test`` is low, and then the cell draws only leakage and ``osc`` is low.
 
 - **Negative conductance.** The cross-coupled pair M3A/M3B sits on
-  ``n5p``/``n5n`` with a 6 uA tail (M2, a mirror of ``vbn``, switched by M1).
-  In weak inversion it gives -G of about 0.3/Rt, enough above the loss of the
-  transconductors on node 5 and X4, and its saturation sets the
-  amplitude. Its DC current is taken from node 5, so the ladder's loads supply
-  it.
+  ``n5p``/``n5n`` with a 4.2 uA tail (M2, a mirror of ``vbn``, switched by M1).
+  In weak inversion it gives about 29 uS of -G, enough above the loss of the
+  transconductors on node 5 and X4, and its saturation sets the amplitude. Its
+  DC current is taken from node 5, so the ladder's loads supply it. The tail
+  was 6 uA at Rt = 7 kohm and scales with 1/Rt to 4.2 uA at 10 kohm, which
+  keeps the settled amplitude near 0.25 V peak differential.
 - **Kick.** When ``test`` rises, the NOR of ``testb`` and the RC-delayed
-  ``test`` (R1A, R1B and C1) gives a pulse of about 0.15 us on ``kick``. It
-  turns on a 2 uA sink (M5 through M4) on ``n5p`` alone, so the oscillation
+  ``test`` (R1A, R1B and C1) gives a pulse of about 0.2 us on ``kick``. It
+  turns on a 1 uA sink (M5 through M4) on ``n5p`` alone, so the oscillation
   starts from about 20 mV instead of from round-off.
 - **Squarer.** The NMOS pair M6A/M6B compares ``n5p`` with ``n5n``. Only the
   ``n5p`` side has a load, the PMOS source M12 at half the tail current, so
@@ -26,6 +27,9 @@ mode and turn the oscillation into a logic signal. All three are off when
 
 In normal mode M13 and M14 hold ``pbias`` and ``compare`` at vdd, so no gate
 is left floating, and the NOR holds ``osc`` low.
+
+Every mirror of ``vbn`` has L = 4 um and 4 um of width per 5 uA, as the
+reference diode in the bias block (W = 4 um, L = 4 um at 5 uA).
 
 Ports
 -----
@@ -41,13 +45,13 @@ Ports
      - 1.7 to 1.9 V
    * - n5p, n5n
      - inout
-     - ladder node 5, common mode 1.20 V
+     - ladder node 5 (the channel's outp and outn), common mode 1.20 V
    * - test
      - in
      - 1.8 V logic, high in test mode
    * - vbn
      - in
-     - bias mirror gate line (5 uA in W=5 um, L=2 um)
+     - bias mirror gate line (5 uA in W = 4 um, L = 4 um)
    * - osc
      - out
      - squared oscillation, low when test is low
@@ -63,24 +67,24 @@ Sizes
      - note
    * - M3A, M3B
      - 16/1
-     - -G pair, weak inversion at 1.25 uA each
+     - -G pair, weak inversion at 2.1 uA each
    * - M2, M1
-     - 2.5/2, 1/0.15
-     - 6 uA tail and its switch
+     - 3.36/4, 1/0.15
+     - 4.2 uA tail and its switch
    * - M5, M4
-     - 2/2, 1/0.15
-     - 2 uA kick sink and its switch
+     - 0.8/4, 1/0.15
+     - 1 uA kick sink and its switch
    * - R1A, R1B, C1
-     - 0.35 x 170 each, 20 x 20 MIM
-     - about 340 kohm in all
+     - 0.35 x 227 each, 20 x 20 MIM
+     - about 420 kohm and 0.8 pF
    * - M6A, M6B
      - 4/1
      - comparator pair
    * - M8, M7
-     - 5/2, 1/0.15
+     - 4/4, 1/0.15
      - 5 uA comparator tail and its switch
    * - M10, M9, M11, M12
-     - 2.5/2, 1/0.15, 2/2, 2/2
+     - 2/4, 1/0.15, 2/2, 2/2
      - 2.5 uA PMOS bias and the comparator load
    * - logic
      - 0.42/0.15 nfet, 0.84/0.15 pfet
@@ -92,12 +96,17 @@ resistors, 1 cap_mim_m3_1 capacitor and 4 wire load estimates.
 Block results
 -------------
 
-``testosc_osc.sp`` puts the cell on a resonator of ideal elements: 4.68 pF
-differential, 442 uH and 243 kohm (Q = 25 at 3.50 MHz), centred at 1.20 V
-through the inductor and resistor halves, which also carry the pair's DC
-current. ``test`` rises at 1 us in 2 ns. ``testosc_off.sp`` holds ``test`` low
-while ideal sources put 0.3 V peak differential at 3 MHz on node 5. The decks
-are written for tt and are changed for ss and ff as in the IF amplifier notes.
+``testosc_osc.sp`` puts the cell on a resonator of ideal elements scaled to
+node 5 at Rt = 10 kohm: 3.28 pF differential (C5), 631 uH and 100 kohm, centred
+at 1.20 V through the inductor and resistor halves, which also carry the pair's
+DC current. The 100 kohm loss stands for the ladder's own loss on node 5. It is
+the first cut's channel scaled from Rt = 7 kohm, where a 6 uA tail settled at
+0.25 V, and 4.2 uA on this resonator settles at the same level (Q = 7.2 at
+3.50 MHz). ``test`` rises at 1 us in 2 ns. ``testosc_off.sp`` holds ``test`` low
+while ideal sources put 0.3 V peak differential at 3 MHz on node 5. Both decks
+take ``vbn`` from an ideal 5 uA in a W = 4 um, L = 4 um diode, so the bias
+block's own spread is not in these figures. Each deck runs as
+``python3 -m etalif.blocks benches/blocks/DECK.sp --corner C``.
 
 .. list-table::
    :header-rows: 1
@@ -109,29 +118,39 @@ are written for tt and are changed for ss and ff as in the IF amplifier notes.
      - ff
    * - start-up, test rising to 90 % of the settled envelope (us)
      - testosc_osc.sp
-     - 7.13
-     - 6.85
-     - 7.55
+     - 3.12
+     - 2.98
+     - 3.40
+   * - kick length, kick above half the supply (us)
+     - testosc_osc.sp
+     - 0.20
+     - 0.24
+     - 0.17
+   * - largest node-5 swing during the first 0.6 us (mV)
+     - testosc_osc.sp
+     - 20.9
+     - 15.1
+     - 23.7
    * - settled amplitude, peak differential (V)
      - testosc_osc.sp
-     - 0.335
-     - 0.321
-     - 0.344
+     - 0.245
+     - 0.246
+     - 0.242
    * - oscillation frequency from osc's rising edges (MHz)
      - testosc_osc.sp
-     - 3.4771
-     - 3.4771
-     - 3.4769
-   * - offset from the resonator's own 3.4993 MHz (%)
+     - 3.4623
+     - 3.4620
+     - 3.4623
+   * - offset from the resonator's own 3.4984 MHz (%)
      - testosc_osc.sp
-     - -0.64
-     - -0.63
-     - -0.64
+     - -1.03
+     - -1.04
+     - -1.03
    * - osc duty cycle (%)
      - testosc_osc.sp
-     - 49.9
-     - 50.3
-     - 49.5
+     - 49.8
+     - 50.2
+     - 49.3
    * - supply current, test low (uA)
      - testosc_osc.sp
      - 0.0003
@@ -139,14 +158,14 @@ are written for tt and are changed for ss and ff as in the IF amplifier notes.
      - 0.034
    * - supply current, test high (uA)
      - testosc_osc.sp
-     - 7.49
-     - 7.08
-     - 8.55
+     - 7.59
+     - 7.23
+     - 8.80
    * - DC current taken from node 5, test high (uA)
      - testosc_osc.sp
-     - 2.24
-     - 2.13
-     - 2.32
+     - 4.06
+     - 4.00
+     - 4.09
    * - highest osc with test low (V)
      - testosc_off.sp
      - 4e-9
@@ -158,7 +177,7 @@ are written for tt and are changed for ss and ff as in the IF amplifier notes.
      - 0.00006
      - 0.035
 
-The frequency offset corresponds to about 60 fF of differential capacitance
+The frequency offset corresponds to about 70 fF of differential capacitance
 that the cell adds to node 5, which belongs to C5.
 
 Design notes
@@ -166,18 +185,21 @@ Design notes
 
 - The first kick (1 uA for 0.13 us) gave only 11 mV, because a pulse that is a
   large part of a period excites the fundamental weakly, and start-up took
-  8.5 us at tt. The kick is now 2 uA for about 0.15 us, close to half a period.
-  It reaches 26 mV by 1.5 us and start-up takes 7.1 us.
-- With W = 4 um the pair was not deep in weak inversion and grew at
-  tau = 1.35 us. At W = 16 um, tau is 1.1 us. The growth depends on the damping
-  of the real ladder, so the channel bench must confirm the start-up time.
-- On this resonator the 2.5 uA tail of the first cut settled at 0.32 to
-  0.34 V. In the channel the transconductors add loss at node 5 and X4, and
-  2.5 uA did not oscillate at all, so the tail is now 6 uA, which settles near
-  0.25 V in the channel (see ``doc/failures/testmode_decay.rst``).
+  8.5 us at tt. The first cut then used 2 uA for about 0.15 us. At Rt =
+  10 kohm the node impedance is higher, so 1 uA for 0.2 us gives 15 to 24 mV.
+- With W = 4 um the pair was not deep in weak inversion and grew slowly. At
+  W = 16 um it has the most gm per microampere, and the growth depends on the
+  damping of the real ladder, so the channel bench must confirm the start-up
+  time.
+- On an ideal resonator the first cut's 2.5 uA tail settled at 0.32 to
+  0.34 V, but in the channel the transconductors add loss at node 5 and X4,
+  and 2.5 uA did not oscillate at all. The tail then went to 6 uA, which
+  settled near 0.25 V in the channel. That is why the block resonator now
+  carries the channel's loss instead of Q = 25: on Q = 25 the 4.2 uA tail
+  settles near 0.9 V and says little about the channel.
 - The comparator has no PMOS diode load because, as in the IF amplifier's
   common-mode amplifier, a PMOS diode at ss sits only about 30 mV above the
   source of an NMOS pair whose gates are at 1.2 V.
 
 Not yet run: mismatch samples, so the comparator offset and its effect on the
-duty cycle are not shown. The cell has not yet run inside the channel.
+duty cycle are not shown. The redrawn cell has not yet run inside the channel.

@@ -32,6 +32,7 @@ rreset rsts rst_n 1k
 xcounter vdd 0 clk rst_n tst osc count0 count1 count2 count3 count4 count5 count6 count7 count8 done overflow etalif_counter_cosim
 .options method=gear
 .control
+save v(outp) v(outn) {{SAVES}}
 tran 2n {TEST_RUN:.4g} 0 10n
 {{READS}}
 let vdiff = v(outp) - v(outn)
@@ -41,7 +42,7 @@ wrdata {name}_wave.txt vdiff
 """
     names = ["done", "overflow"] + ["count%d" % bit for bit in range(9)]
     reads = "\n".join(f"meas tran {n}_level find v({n}) at={TEST_RUN - 20e-9:.6g}" for n in names)
-    body = body.replace("{READS}", reads)
+    body = body.replace("{READS}", reads).replace("{SAVES}", " ".join(f"v({n})" for n in names))
     log = sim.run(name, sim.deck("* ETALIF test mode", body, at_production))
     names = [n + "_level" for n in names]
     levels = _printed(log, names)
@@ -111,7 +112,7 @@ def oscillation_hz(t, v, start):
 # OPERATING POINT
 GM_CELLS = ["xl2.xgm1a", "xl2.xgm1b", "xl2.xgm2a", "xl2.xgm2b",
             "xl4.xgm1a", "xl4.xgm1b", "xl4.xgm2a", "xl4.xgm2b", "xterm"]
-SLICES = ["core", "slice1", "slice2", "slice4", "slice8"]
+SLICES = ["core", "s1", "s2", "s4", "s8"]
 NFET = "msky130_fd_pr__nfet_01v8"
 PFET = "msky130_fd_pr__pfet_01v8"
 
@@ -120,13 +121,22 @@ def _device(path, model, name):
     return f"@m.xdut.{path}.{model}[{name}]"
 
 
+def _pair_current(cell, part):
+    return _device(f"xladder.{cell}.xmin_{part}_p", NFET, "id")
+
+
+def _tail_current(cell, part):
+    """The common tail of one slice, which carries both sides."""
+    return _device(f"xladder.{cell}.xmtail_{part}", NFET, "id")
+
+
 def _operating_point_probes():
     """Devices whose V_DS - V_DSAT and currents the operating point reports, by group."""
     groups = {"pair": [], "tail": [], "load": [], "ifa": []}
     for cell in GM_CELLS:
+        groups["tail"].append((f"xladder.{cell}.xmtail_core", NFET))
         for side in "pn":
             groups["pair"].append((f"xladder.{cell}.xmin_core_{side}", NFET))
-            groups["tail"].append((f"xladder.{cell}.xmtail_core_{side}", NFET))
             groups["load"].append((f"xladder.{cell}.xmload_core_{side}", PFET))
     for device in ("xm1", "xm3", "xm4"):
         for side in "pn":
@@ -145,8 +155,8 @@ def operating_point_lines():
             lines.append(f"print m_{group}{index}")
     for index, cell in enumerate(GM_CELLS):
         loads = " + ".join(f"abs({_device(f'xladder.{cell}.xmload_{part}_p', PFET, 'id')})" for part in SLICES)
-        tails = " + ".join(f"abs({_device(f'xladder.{cell}.xmtail_{part}_p', NFET, 'id')})" for part in SLICES)
-        lines.append(f"let split{index} = ({loads})/({tails}) - 1")
+        tails = " + ".join(f"abs({_tail_current(cell, part)})" for part in SLICES)
+        lines.append(f"let split{index} = 2*({loads})/({tails}) - 1")
         lines.append(f"print split{index}")
     return "\n".join(lines)
 
@@ -193,23 +203,48 @@ wrdata {name}_{code}.txt v(outp,outn)
 
 
 def noise(name, code, at_production=False, freq=1e6):
-    """Input-referred noise at freq in nV/rtHz, source resistors silent.
+    """Input-referred noise at freq in nV/rtHz, source resistors silent, and its device breakdown.
 
-    Both densities are taken at freq alone, so their ratio is the gain from the EMF.
+    Both densities are taken at freq alone, so their ratio is the gain from the EMF. Returns
+    (total, [(device path, nV/rtHz), ...] largest first).
     """
     body = f"""
 .param code={code} dc_on=1
 .options sparse
 .control
-noise v(outp,outn) vtone1 lin 1 {freq:g} {freq:g}
+noise v(outp,outn) vtone1 lin 1 {freq:g} {freq:g} 1
 setplot noise1
 print onoise_spectrum inoise_spectrum
+print all > {name}_listing.txt
 .endc
 """
     log = sim.run(name, sim.deck("* ETALIF noise", body, at_production))
     levels = _printed(log, ["onoise_spectrum", "inoise_spectrum"])
     gain = levels["onoise_spectrum"] / levels["inoise_spectrum"]
-    return measure.input_noise_nv(levels["onoise_spectrum"], gain)
+    listing = sim.corner()["folder"] / f"{name}_listing.txt"
+    try:
+        text = listing.read_text()
+    except OSError as error:
+        raise measure.MeasureError("cannot read the noise listing: %s" % error) from None
+    return measure.input_noise_nv(levels["onoise_spectrum"], gain), measure.noise_contributors(text, gain)
+
+
+def noise_figures(total, contributors, top=5):
+    """The total, the largest contributors, and the power sum of each block and ladder device group."""
+    figures = {"noise_nv": total}
+    for rank, (device, density) in enumerate(contributors[:top], 1):
+        print("noise contributor %d: %s %.3f nV/rtHz" % (rank, device, density))
+        figures["noise_top%d_nv" % rank] = density
+    groups = {}
+    for device, density in contributors:
+        parts = device.split(".")
+        group = parts[1] if len(parts) > 1 else parts[0]
+        if group == "xladder":
+            group += "_" + parts[-1].split("_")[0]
+        groups[group] = groups.get(group, 0.0) + density ** 2
+    for group, power in groups.items():
+        figures["noise_%s_nv" % group] = math.sqrt(power)
+    return figures
 
 
 # TWO-TONE
@@ -224,29 +259,51 @@ NODES = {
 
 
 def twotone(name, code, emf, f1=1.9e6, f2=2.1e6, start=25e-6, stop=35e-6):
-    """IM3 at the output and the peak differential swing of each ladder node after start.
+    """IM3 at the output, the peak differential swing of each ladder node after start, and each
+    cell's tail and peak signal current on its p side.
 
-    Returns (dBc, tone amplitudes, product amplitudes, {node: peak V}).
+    The tails come from the operating point; the peak is the largest excursion of the summed
+    pair current of all slices from its mean after start. Returns
+    (dBc, tone amplitudes, product amplitudes, {node: peak V}, {cell: (tail A, peak A)}).
     """
     lets = "\n".join(f"let {node} = v({p}) - v({n})" for node, (p, n) in NODES.items())
+    tails = "\n".join(f"let tail{index} = 0.5*(" + " + ".join(f"abs({_tail_current(cell, part)})" for part in SLICES) + ")"
+                      + f"\nprint tail{index}" for index, cell in enumerate(GM_CELLS))
+    saves = " ".join(_pair_current(cell, part) for cell in GM_CELLS for part in SLICES)
+    pairs = "\n".join(f"let pair{index} = " + " + ".join(_pair_current(cell, part) for part in SLICES)
+                      for index, cell in enumerate(GM_CELLS))
+    pair_names = " ".join(f"pair{index}" for index in range(len(GM_CELLS)))
     body = f"""
 .param code={code} emf1={emf} emf2={emf} f1={f1} f2={f2} tone_start=10u
 .control
+op
+{tails}
+save {' '.join(f'v({p}) v({n})' for p, n in NODES.values())} {saves}
 tran 2n {stop:.4g} 0 5n
 {lets}
-linearize {' '.join(NODES)}
-wrdata {name}_wave.txt {' '.join(NODES)}
+{pairs}
+linearize {' '.join(NODES)} {pair_names}
+wrdata {name}_wave.txt {' '.join(NODES)} {pair_names}
 .endc
 """
-    sim.run(name, sim.deck("* ETALIF two-tone", body))
+    log = sim.run(name, sim.deck("* ETALIF two-tone", body))
+    tail_levels = _printed(log, [f"tail{index}" for index in range(len(GM_CELLS))])
     # wrdata repeats the time column before every vector
-    wave = measure.read_table(sim.corner()["folder"] / f"{name}_wave.txt", 2 * len(NODES), min_rows=1000)
+    vectors = list(NODES) + [f"pair{index}" for index in range(len(GM_CELLS))]
+    wave = measure.read_table(sim.corner()["folder"] / f"{name}_wave.txt", 2 * len(vectors), min_rows=1000)
     t = wave[:, 0]
-    columns = {node: wave[:, 2 * index + 1] for index, node in enumerate(NODES)}
+    columns = {vector: wave[:, 2 * index + 1] for index, vector in enumerate(vectors)}
     keep = t >= start
-    peaks = {node: float(np.max(np.abs(v[keep]))) for node, v in columns.items()}
+    peaks = {node: float(np.max(np.abs(columns[node][keep]))) for node in NODES}
+    cells = {}
+    for index, cell in enumerate(GM_CELLS):
+        pair = columns[f"pair{index}"][keep]
+        tail = tail_levels[f"tail{index}"]
+        if tail <= 0:
+            raise measure.MeasureError("cell %s has no tail current at the operating point" % cell)
+        cells[cell] = (tail, float(np.max(np.abs(pair - np.mean(pair)))))
     dbc, tones, third = measure.im3_dbc(t, columns["v5"], f1, f2, start=start)
-    return dbc, tones, third, peaks
+    return dbc, tones, third, peaks, cells
 
 
 def edge_figures(freq, h):

@@ -163,3 +163,40 @@ def input_noise_nv(output_density, gain, source_density=0.0):
     if excess <= 0:
         raise MeasureError("output noise is not above the source's own")
     return math.sqrt(excess) / gain * 1e9
+
+
+def noise_contributors(listing, gain):
+    """Input-referred density of each device in nV/rtHz, largest first, from an ngspice noise listing.
+
+    The listing is the text of `print all` in the noise1 plot of a one-point .noise run with one
+    point per summary. A MOSFET gives onoise.m.PATH.MODEL, a res_high_po gives onoise_r.PATH.rbody
+    and .rhead; both parts of a resistor are added in power. Returns [(path, nV/rtHz), ...].
+    """
+    if not (math.isfinite(gain) and gain > 0):
+        raise MeasureError("gain must be positive")
+    power = {}
+    for line in listing.splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or not name.startswith(("onoise.m.", "onoise_r.")):
+            continue
+        try:
+            density = float(value.split()[0])
+        except (ValueError, IndexError):
+            raise MeasureError("unreadable noise line %r" % line.strip()) from None
+        if not math.isfinite(density) or density < 0:
+            raise MeasureError("bad noise density in %r" % line.strip())
+        parts = name.split(".")
+        if name.startswith("onoise.m."):
+            if not parts[-1].endswith(("fet_01v8", "fet_01v8_lvt")):
+                continue
+            device = ".".join(parts[2:-1])
+        else:
+            if parts[-1] not in ("rbody", "rhead"):
+                continue
+            device = ".".join(parts[1:-1])
+        power[device] = power.get(device, 0.0) + density ** 2
+    if not power:
+        raise MeasureError("no device noise in the listing")
+    ranked = sorted(power.items(), key=lambda item: item[1], reverse=True)
+    return [(device, math.sqrt(value) / gain * 1e9) for device, value in ranked]

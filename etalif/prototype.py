@@ -8,13 +8,23 @@ import numpy as np
 # PROTOTYPE AND LEVELS
 G = (0.618, 1.618, 2.000, 1.618, 0.618)
 EDGE_HZ = 3.0e6
-RT = 7.0e3                  # both terminations, differential
+RT = 10.0e3                 # both terminations, differential
 GAIN = 10 ** (10 / 20)      # source EMF to output, passband
 TONES_HZ = (1.9e6, 2.1e6)
 TONE_PEAK = 0.050           # per tone, differential, at the source
-TAIL_RATIO = 1.4            # tail current over the cell's own peak signal current
+TAIL_RATIO = 2.3            # tail current over the cell's own peak signal current
 SWING_LIMIT = 0.20          # per side, V
 LOAD_PF = 0.3               # per output pin
+# per-side capacitance of the cells on a ladder node at code 7, pF (block runs at tt)
+CELL_INPUT_PF = 0.579
+CELL_OUTPUT_PF = 0.763      # with the 0.5 pF compensation capacitor to the load-gate line
+IFA_OUTPUT_PF = 0.25
+TESTOSC_PF = 0.05
+# The channel gave 2.953 MHz at tt and code 7 with the capacitors at 1.000 of their values, so
+# the node capacitance is taken 1.6 % lower to centre code 7 on the edge.
+CAP_TRIM = 2.953 / 3.0
+MIM_AREA_F = 2e-15          # cap_mim_m3_1, per um^2 of (w + dw)(l + dw)
+MIM_DW_UM = 0.15
 UNITS_CODE7 = 32
 UNITS_CORE = 25
 EDGE_EXPONENT = 1.1
@@ -29,6 +39,40 @@ def elements():
         "C3": G[2] / (RT * omega),
         "L4": G[3] * RT / omega,
         "C5": G[4] / (RT * omega),
+    }
+
+
+def node_parasitics():
+    """Differential capacitance (F) that the cells and pins add to each ladder node at code 7."""
+    side = {
+        "C1": IFA_OUTPUT_PF + CELL_INPUT_PF + CELL_OUTPUT_PF,
+        "C3": 2 * (CELL_INPUT_PF + CELL_OUTPUT_PF),
+        "C5": 2 * CELL_INPUT_PF + 2 * CELL_OUTPUT_PF + TESTOSC_PF + LOAD_PF,
+        "CX": 2 * (CELL_INPUT_PF + CELL_OUTPUT_PF),
+    }
+    return {name: pf * 1e-12 / 2 for name, pf in side.items()}
+
+
+def mim_side(capacitance):
+    """Side (um) of each of the two square MIM halves that make a differential capacitance (F)."""
+    half = capacitance / 2
+    if half <= 0:
+        raise ValueError("no capacitance left for the MIM after the cells' own")
+    return math.sqrt(half / MIM_AREA_F) - MIM_DW_UM
+
+
+def drawn_sides(values=None, cx=None):
+    """MIM sides (um) of C1, C3, C5 and the two C_X, the cells' own capacitance taken out."""
+    result = design() if values is None else None
+    values = values or result["values"]
+    cx = cx or result["cx"]
+    own = node_parasitics()
+    return {
+        "c1side": mim_side(CAP_TRIM * values["C1"] - own["C1"]),
+        "c3side": mim_side(CAP_TRIM * values["C3"] - own["C3"]),
+        "c5side": mim_side(CAP_TRIM * values["C5"] - own["C5"]),
+        "cx2side": mim_side(CAP_TRIM * cx["L2"] - own["CX"]),
+        "cx4side": mim_side(CAP_TRIM * cx["L4"] - own["CX"]),
     }
 
 
@@ -153,6 +197,10 @@ def report(result):
     lines.append("%-30s %9s %10.1f" % ("total tail current (both sides)", "", total * 1e6))
     lines.append("")
     lines.append("largest input near 3 MHz: %.0f mV per tone" % (result["edge_tone"] * 1e3))
+    lines.append("")
+    lines.append("MIM sides, cells' own capacitance taken out (um, two halves each):")
+    for name, side in drawn_sides(result["values"], result["cx"]).items():
+        lines.append("  %-8s %.2f" % (name, side))
     return "\n".join(lines)
 
 

@@ -8,9 +8,9 @@ WINDOW_SECONDS = 512 / CLOCK_HZ   # 31.28 us
 FULL_SCALE = 511
 COUNT_RANGE = (150, 330)
 
-RHO = 0.878             # normal-mode edge over oscillation frequency, code 7, typical corner
+RHO = 0.853             # normal-mode edge over oscillation frequency, code 7, typical corner
 TARGET_HZ = 3.0e6
-SLICE_EXPONENT = 1.1
+SLICE_EXPONENT = 1.154   # edge against enabled units, fitted over codes 0 to 15 at tt
 CORE_UNITS = 25
 NOMINAL_UNITS = 32      # code 7
 CODES = range(16)

@@ -1,15 +1,19 @@
 * Floating gyrator inductor between nodes a and b, L = C_X/(gm1*gm2)
 
-.subckt etalif_gyrator vdd vss ap an bp bn vcm vbn vbs0 vbs1 vbs2 vbs3
-+ gm1=137u gm2=149u taila=56u tailb=73u tailx=77u cxside=53.47
+.subckt etalif_gyrator vdd vss ap an bp bn vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3
++ wtaila=2 lresa=20 wtailb=2 lresb=20 wtailx=2 lresx=20 cxside=43
 
 * GM1: JOINED NODES INTO X
-xgm1a vdd vss ap an xp xn vcm vbn vbs0 vbs1 vbs2 vbs3 lg1a lg1a etalif_gm gm={gm1} itail={taila}
-xgm1b vdd vss bn bp xp xn vcm vbn vbs0 vbs1 vbs2 vbs3 lg1b lg1b etalif_gm gm={gm1} itail={tailb}
+xgm1a vdd vss ap an xp xn vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 lg1a lg1a etalif_gm
++ wtail={wtaila} lres={lresa}
+xgm1b vdd vss bn bp xp xn vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 lg1b lg1b etalif_gm
++ wtail={wtailb} lres={lresb}
 
 * GM2: X BACK INTO THE JOINED NODES
-xgm2a vdd vss xn xp ap an vcm vbn vbs0 vbs1 vbs2 vbs3 lg2a lg2a etalif_gm gm={gm2} itail={tailx}
-xgm2b vdd vss xp xn bp bn vcm vbn vbs0 vbs1 vbs2 vbs3 lg2b lg2b etalif_gm gm={gm2} itail={tailx}
+xgm2a vdd vss xn xp ap an vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 lg2a lg2a etalif_gm
++ wtail={wtailx} lres={lresx}
+xgm2b vdd vss xp xn bp bn vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 lg2b lg2b etalif_gm
++ wtail={wtailx} lres={lresx}
 
 * C_X as two anti-parallel MIM halves, so each side sees one top and one bottom plate
 xcxa xp xn sky130_fd_pr__cap_mim_m3_1 w={cxside} l={cxside}

@@ -2,29 +2,30 @@
 
 .include etalif_gyrator.sp
 
-.subckt etalif_ladder vdd vss n1p n1n n5p n5n vcm vbn vbs0 vbs1 vbs2 vbs3 vbnt vbst0 vbst1 vbst2 vbst3
-+ c1side=33.05 c3side=59.6 c5side=32.57 cx2side=53.47 cx4side=53.47
+.subckt etalif_ladder vdd vss n1p n1n n5p n5n vcm vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3
 
 * SHUNT CAPACITORS
-* Every capacitor is 5.5 % below its prototype value (sides x0.972), which takes out the cells'
-* own capacitance: with the prototype values the typical corner gave 2.84 MHz at code 7.
-xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w={c1side} l={c1side}
-xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w={c1side} l={c1side}
-xc3a n3p n3n sky130_fd_pr__cap_mim_m3_1 w={c3side} l={c3side}
-xc3b n3n n3p sky130_fd_pr__cap_mim_m3_1 w={c3side} l={c3side}
-xc5a n5p n5n sky130_fd_pr__cap_mim_m3_1 w={c5side} l={c5side}
-xc5b n5n n5p sky130_fd_pr__cap_mim_m3_1 w={c5side} l={c5side}
+* Each is the prototype value less the cells' own capacitance on its node (make prototype).
+xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=24.50 l=24.50
+xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=24.50 l=24.50
+xc3a n3p n3n sky130_fd_pr__cap_mim_m3_1 w=47.55 l=47.55
+xc3b n3n n3p sky130_fd_pr__cap_mim_m3_1 w=47.55 l=47.55
+xc5a n5p n5n sky130_fd_pr__cap_mim_m3_1 w=20.53 l=20.53
+xc5b n5n n5p sky130_fd_pr__cap_mim_m3_1 w=20.53 l=20.53
 
 * GYRATORS
-xl2 vdd vss n1p n1n n3p n3n vcm vbn vbs0 vbs1 vbs2 vbs3 etalif_gyrator
-+ gm1=137.4u gm2=148.5u taila=55.5u tailb=73.2u tailx=77.5u cxside={cx2side}
-xl4 vdd vss n3p n3n n5p n5n vcm vbn vbs0 vbs1 vbs2 vbs3 etalif_gyrator
-+ gm1=170.5u gm2=119.7u taila=90.8u tailb=74.8u tailx=67.8u cxside={cx4side}
+* L2: gm1 96.2 uS with tails of 63.8 uA (node 1) and 84.1 uA (node 3), gm2 104.0 uS with 89.2 uA
+xl2 vdd vss n1p n1n n3p n3n vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_gyrator
++ wtaila=7.103 lresa=21.09 wtailb=9.501 lresb=22.05 wtailx=10.05 lresx=20.2 cxside=42.00
+* L4: gm1 119.4 uS with tails of 104.4 uA (node 3) and 86.0 uA (node 5), gm2 83.8 uS with 77.9 uA
+xl4 vdd vss n3p n3n n5p n5n vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_gyrator
++ wtaila=11.78 lresa=17.4 wtailb=9.574 lresb=16.84 wtailx=8.87 lresx=25.83 cxside=42.00
 
 * LOAD TERMINATION
-* Output crossed onto its own input, so the cell is a conductance of 1/Rt.
-* Its bias lines go to vss in test mode, which turns off tails, loads and common-mode amplifier.
-xterm vdd vss n5p n5n n5n n5p vcm vbnt vbst0 vbst1 vbst2 vbst3 lgt lgt etalif_gm gm=142.9u itail=62.6u
+* Output crossed onto its own input, so the cell is a conductance of 1/Rt (100.0 uS, tail 72.0 uA).
+* Its bias line goes to vss in test mode, which turns off tails, loads and common-mode amplifier.
+xterm vdd vss n5p n5n n5n n5p vcm vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 lgt lgt etalif_gm
++ wtail=8.034 lres=20.48
 
 * wire load estimates of the ladder nodes
 cw1p n1p vss 20f

@@ -105,3 +105,15 @@ def test_missing_probe_fails():
     log = fake_log(sized_margins(0.2, 0.2), [0.0] * len(channel.GM_CELLS)).replace("m_load3 =", "m_load3 :")
     with pytest.raises(sim.SimulationError):
         channel.operating_point_figures(log)
+
+
+# NOISE BREAKDOWN
+def test_noise_groups_add_in_power():
+    contributors = [("xdut.xifa.xr1", 6.0), ("xdut.xladder.xl2.xgm1a.xmtail_core_p", 3.0),
+                    ("xdut.xladder.xterm.xmtail_core_n", 4.0), ("xdut.xifa.xm3p", 8.0)]
+    figures = channel.noise_figures(12.0, contributors, top=2)
+    assert figures["noise_nv"] == 12.0
+    assert figures["noise_top1_nv"] == 6.0 and figures["noise_top2_nv"] == 3.0
+    assert "noise_top3_nv" not in figures
+    assert figures["noise_xifa_nv"] == pytest.approx(10.0)
+    assert figures["noise_xladder_xmtail_nv"] == pytest.approx(5.0)

@@ -167,3 +167,41 @@ def test_read_table_bad_fails(name):
 def test_read_table_missing_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_table(tmp_path / "none.txt", 3)
+
+
+# NOISE CONTRIBUTORS
+LISTING = """frequency = 1.000000e+06
+inoise_spectrum = 2.0e-08
+onoise.m.xdut.xifa.xm3p.msky130_fd_pr__nfet_01v8 = 3.0e-08
+onoise.m.xdut.xifa.xm3p.msky130_fd_pr__nfet_01v8.1overf = 2.0e-08
+onoise.m.xdut.xifa.xm3p.msky130_fd_pr__nfet_01v8.id = 2.2e-08
+onoise.m.xdut.xladder.xterm.xmload_core_p.msky130_fd_pr__pfet_01v8 = 6.0e-08
+onoise_r.xdut.xifa.xr1.rbody = 3.0e-08
+onoise_r.xdut.xifa.xr1.rbody_thermal = 3.0e-08
+onoise_r.xdut.xifa.xr1.rhead = 4.0e-08
+onoise_r.xdut.xifa.xr1.rhead_thermal = 4.0e-08
+onoise_spectrum = 6.0e-08
+"""
+
+
+def test_contributors_rank_and_refer_to_the_input():
+    ranked = measure.noise_contributors(LISTING, gain=3.0)
+    assert [device for device, _ in ranked] == ["xdut.xladder.xterm.xmload_core_p", "xdut.xifa.xr1", "xdut.xifa.xm3p"]
+    assert ranked[0][1] == pytest.approx(20.0)
+    # body and head of one resistor add in power: 30 and 40 give 50
+    assert ranked[1][1] == pytest.approx(50.0 / 3.0)
+    assert ranked[2][1] == pytest.approx(10.0)
+
+
+def test_contributors_scale_with_the_gain():
+    assert measure.noise_contributors(LISTING, gain=1.5)[0][1] == pytest.approx(40.0)
+
+
+def test_contributors_of_an_empty_listing_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_contributors("frequency = 1e6\nonoise_spectrum = 1e-8\n", gain=3.0)
+
+
+def test_contributors_of_a_garbled_listing_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_contributors(LISTING.replace("= 6.0e-08\nonoise_r", "= six\nonoise_r"), gain=3.0)

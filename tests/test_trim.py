@@ -8,12 +8,21 @@ from etalif import trim
 
 ROOT = Path(__file__).resolve().parents[1]
 SHIPPED_RHO = trim.RHO
+SHIPPED_EXPONENT = trim.SLICE_EXPONENT
 
 
-# The hand-worked codes below assume the design value of rho, whatever the module holds.
+# The hand-worked codes below assume rho = 0.85 and a slice exponent of 1.1, whatever the module holds.
 @pytest.fixture(autouse=True)
 def design_rho(monkeypatch):
     monkeypatch.setattr(trim, "RHO", 0.85)
+    monkeypatch.setattr(trim, "SLICE_EXPONENT", 1.1)
+
+
+def test_shipped_slice_law(monkeypatch):
+    # the fitted exponent of 1.154 puts code 15 at 1.25^1.154 and code 0 at (25/32)^1.154 of the code-7 edge
+    monkeypatch.setattr(trim, "SLICE_EXPONENT", SHIPPED_EXPONENT)
+    assert trim.edge_at(3.0e6, 15) == pytest.approx(3.88111e6, rel=1e-5)
+    assert trim.edge_at(3.0e6, 0) == pytest.approx(2.25632e6, rel=1e-5)
 
 
 # KNOWN ANSWERS

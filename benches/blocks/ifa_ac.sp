@@ -1,15 +1,12 @@
 * etalif_ifa gain, bandwidth and idle current from a 2 x 200 ohm source
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param supply=1.8
-.include ../../build/netlist/etalif_ifa.spice
+.include corner.spice
+.include build/netlist/etalif_ifa.spice
+.include build/netlist/etalif_bias.spice
 
 * SUPPLY AND BIAS
-Vdd vdd 0 {supply}
-Vcm vcm 0 1.2
-Vcmi vcmi 0 1.1
-Iref 0 vbn 5u
-XMref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
+* the bias block at code 7 with test low, its reference loaded by this cell alone
+Vdd vdd 0 {vdd}
+Xbias vdd 0 vdd vdd vdd 0 0 vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_bias
 
 * SOURCE AND LOAD
 * the source floats, so its common mode comes from the cell's own input bias
@@ -22,12 +19,22 @@ Cloadn outn 0 0.3p
 X1 vdd 0 inp inn outp outn vcmi vcm vbn cm cm fbp fbp fbn fbn etalif_ifa
 
 .control
-tran 10n 4u
-meas tran idd_avg avg i(vdd) from=3u to=4u
-meas tran vout_cm avg v(x1.ctap) from=3u to=4u
-let idle_ma = -idd_avg * 1000
-echo "RESULT idle_ma $&idle_ma"
-echo "RESULT vout_cm_v $&vout_cm"
+op
+let reference_ua = @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id] * 1e6
+echo "reference_ua = $&reference_ua"
+if reference_ua < 3.5 or reference_ua > 6.5
+  echo "Error: bias reference current $&reference_ua uA, expected near 5 uA"
+end
+
+* the cell's own current, summed over every branch to vss, so the bias block's is left out
+let idle_ma = (@m.x1.xm1p.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm1n.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm4p.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm4n.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm6.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm8.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm11.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm12a.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm12b.msky130_fd_pr__nfet_01v8[id]) * 1000
+let power_mw = idle_ma * v(vdd)
+let vout_cm_v = (v(outp) + v(outn)) / 2
+let vcmi_v = v(vcmi)
+echo "idle_ma = $&idle_ma"
+echo "power_mw = $&power_mw"
+echo "vout_cm_v = $&vout_cm_v"
+echo "vcmi_v = $&vcmi_v"
 
 ac dec 40 100k 1G
 let gain_db = db(v(outp) - v(outn))
@@ -35,8 +42,6 @@ meas ac gain_1mhz_db find gain_db at=1e6
 let drop_db = gain_db - gain_1mhz_db
 meas ac bw_hz when drop_db=-3 fall=1
 let bw_mhz = bw_hz / 1e6
-
-echo "RESULT gain_1mhz_db $&gain_1mhz_db"
-echo "RESULT bw_mhz $&bw_mhz"
+echo "bw_mhz = $&bw_mhz"
 .endc
 .end

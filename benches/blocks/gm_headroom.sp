@@ -1,0 +1,154 @@
+ETALIF transconductor headroom of the ladder cells at their own node's two-tone peaks
+.include corner.spice
+.include build/netlist/etalif_bias.spice
+.include build/netlist/etalif_gm.spice
+.param swing=1
+.param scale_l4_x4=1 scale_l4_node3=1 scale_l2_x2=1 scale_termination=1
+.options reltol=1e-4 method=gear
+
+* BIAS AT CODE 7
+vdd vdd 0 {vdd}
+vtrim0 trim0 0 {vdd}
+vtrim1 trim1 0 {vdd}
+vtrim2 trim2 0 {vdd}
+vtrim3 trim3 0 0
+vtest test 0 0
+xbias vdd 0 trim0 trim1 trim2 trim3 test vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_bias
+
+* CELL BETWEEN TWO LADDER NODES
+* Two tones of half the input node's peak each drive the cell. rload is scaled at each corner so that
+* the output reaches the peak of the node the cell drives, as the ladder's own impedances would.
+* A second cell with its inputs at vcm shares the output node and its common-mode loop.
+.subckt gm_between vdd vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 peak=0.313 rload=10k wtail=8.034 lres=20.48
+vinp_low inp inp_high dc 0 ac 0.5 sin(0 {swing*peak/4} 1.9meg)
+vinp_high inp_high vcm sin(0 {swing*peak/4} 2.1meg)
+vinn_low inn inn_high dc 0 ac -0.5 sin(0 {-swing*peak/4} 1.9meg)
+vinn_high inn_high vcm sin(0 {-swing*peak/4} 2.1meg)
+xcell vdd 0 inp inn outp outn vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 lgc lgc etalif_gm wtail={wtail} lres={lres}
+xother vdd 0 vcm vcm outp outn vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 lgo lgo etalif_gm
+rload outp outn {rload}
+cloadp outp 0 0.3p
+cloadn outn 0 0.3p
+.ends
+
+* WORST CELL OF EACH SWING CLASS
+* l4_x4 senses X4 and drives node 3, l4_node3 senses node 3 and drives X4, l2_x2 senses X2 and
+* drives node 3, and the termination senses and drives node 5.
+xl4_x4 vdd vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 gm_between peak=0.404 rload={11.7k*scale_l4_x4} wtail=8.87 lres=25.83
+xl4_node3 vdd vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 gm_between peak=0.380 rload={9.25k*scale_l4_node3} wtail=11.78 lres=17.4
+xl2_x2 vdd vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 gm_between peak=0.373 rload={10.2k*scale_l2_x2} wtail=10.05 lres=20.2
+xtermination vdd vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 gm_between peak=0.313 rload={10.4k*scale_termination} wtail=8.034 lres=20.48
+
+.control
+op
+
+* REFERENCE CHECK
+* The bias block also has a zero-current operating point, so its unit current is checked first.
+let reference_ua = 1e6*@m.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+echo "reference_ua = $&reference_ua"
+if reference_ua < 3.5
+  echo "Error: reference current far below 5 uA, the bias block sits in its zero-current state"
+end
+let vtail_mv = 1000*v(xl4_x4.xcell.vtail)
+let vdsat_tail_mv = 1000*@m.xl4_x4.xcell.xmtail_core.msky130_fd_pr__nfet_01v8[vdsat]
+echo "vtail_mv = $&vtail_mv"
+echo "tail_vdsat_mv = $&vdsat_tail_mv"
+
+* LOAD FOR EACH CELL
+* The gain from input to output node at 2 MHz must be the ratio of the two nodes' peaks.
+* The load cell's own impedance makes the gain less than proportional to rload, so two passes.
+foreach cell l4_x4 l4_node3 l2_x2 termination
+  let scale_{$cell} = 1
+end
+let target_l4_x4 = 380/404
+let target_l4_node3 = 404/380
+let target_l2_x2 = 380/373
+let target_termination = 1
+set base = $curplot
+foreach pass 1 2
+  ac lin 1 2meg 2meg
+  set run = $curplot
+  foreach cell l4_x4 l4_node3 l2_x2 termination
+    let gain_{$cell} = abs(v(x{$cell}.outp) - v(x{$cell}.outn))
+  end
+  setplot $base
+  foreach cell l4_x4 l4_node3 l2_x2 termination
+    let scale_{$cell} = scale_{$cell}*target_{$cell}/{$run}.gain_{$cell}
+    let value = scale_{$cell}
+    alterparam scale_{$cell} = $&value
+  end
+  reset
+end
+
+* The two-tone output peak falls a little short of the small-signal estimate, so one transient
+* at the nominal swing trims each load to the output node's peak.
+let peak_l4_x4 = 0.380
+let peak_l4_node3 = 0.404
+let peak_l2_x2 = 0.380
+let peak_termination = 0.313
+foreach cell l4_x4 l4_node3 l2_x2 termination
+  save v(x{$cell}.outp) v(x{$cell}.outn)
+end
+tran 5n 15u 5u 5n
+set run = $curplot
+foreach cell l4_x4 l4_node3 l2_x2 termination
+  let output_peak_{$cell} = vecmax(abs(v(x{$cell}.outp) - v(x{$cell}.outn)))
+end
+setplot $base
+foreach cell l4_x4 l4_node3 l2_x2 termination
+  let scale_{$cell} = scale_{$cell}*peak_{$cell}/{$run}.output_peak_{$cell}
+  let value = scale_{$cell}
+  alterparam scale_{$cell} = $&value
+  echo "{$cell}_load_scale = $&value"
+end
+reset
+
+* MARGINS AT THE PEAKS
+* swing 1.12 adds the fast corner's 12 % to every node.
+foreach level 1 1.12
+  alterparam swing = $level
+  reset
+  foreach cell l4_x4 l4_node3 l2_x2 termination
+    save v(x{$cell}.inp) v(x{$cell}.inn) v(x{$cell}.outp) v(x{$cell}.outn)
+    foreach part core s1 s2 s4
+      save @m.x{$cell}.xcell.xmtail_{$part}.msky130_fd_pr__nfet_01v8[vds] @m.x{$cell}.xcell.xmtail_{$part}.msky130_fd_pr__nfet_01v8[vdsat]
+      foreach side p n
+        save @m.x{$cell}.xcell.xmin_{$part}_{$side}.msky130_fd_pr__nfet_01v8[vds] @m.x{$cell}.xcell.xmin_{$part}_{$side}.msky130_fd_pr__nfet_01v8[vdsat]
+        save @m.x{$cell}.xcell.xmload_{$part}_{$side}.msky130_fd_pr__pfet_01v8[vds] @m.x{$cell}.xcell.xmload_{$part}_{$side}.msky130_fd_pr__pfet_01v8[vdsat]
+      end
+    end
+  end
+  tran 5n 15u 5u 5n
+  foreach cell l4_x4 l4_node3 l2_x2 termination
+    let tail_mv = 1e3
+    let pair_mv = 1e3
+    let load_mv = 1e3
+    foreach part core s1 s2 s4
+      let margin = 1000*vecmin(@m.x{$cell}.xcell.xmtail_{$part}.msky130_fd_pr__nfet_01v8[vds] - @m.x{$cell}.xcell.xmtail_{$part}.msky130_fd_pr__nfet_01v8[vdsat])
+      let tail_mv = (tail_mv + margin - abs(tail_mv - margin))/2
+      foreach side p n
+        let margin = 1000*vecmin(@m.x{$cell}.xcell.xmin_{$part}_{$side}.msky130_fd_pr__nfet_01v8[vds] - @m.x{$cell}.xcell.xmin_{$part}_{$side}.msky130_fd_pr__nfet_01v8[vdsat])
+        let pair_mv = (pair_mv + margin - abs(pair_mv - margin))/2
+        let margin = 1000*vecmin(abs(@m.x{$cell}.xcell.xmload_{$part}_{$side}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x{$cell}.xcell.xmload_{$part}_{$side}.msky130_fd_pr__pfet_01v8[vdsat]))
+        let load_mv = (load_mv + margin - abs(load_mv - margin))/2
+      end
+    end
+    let input_peak_mv = 1000*vecmax(abs(v(x{$cell}.inp) - v(x{$cell}.inn)))
+    let output_peak_mv = 1000*vecmax(abs(v(x{$cell}.outp) - v(x{$cell}.outn)))
+    let tail_vdsat_mv = 1000*vecmax(@m.x{$cell}.xcell.xmtail_core.msky130_fd_pr__nfet_01v8[vdsat])
+    if $level = 1
+      set tag = {$cell}
+    else
+      set tag = {$cell}_fast
+    end
+    echo "{$tag}_input_peak_mv = $&input_peak_mv"
+    echo "{$tag}_output_peak_mv = $&output_peak_mv"
+    echo "{$tag}_tail_vdsat_mv = $&tail_vdsat_mv"
+    echo "{$tag}_tail_margin_mv = $&tail_mv"
+    echo "{$tag}_pair_margin_mv = $&pair_mv"
+    echo "{$tag}_load_margin_mv = $&load_mv"
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,424 @@
+Bias block
+==========
+
+``etalif_bias`` gives every cell of the channel its unit current, the two
+common-mode levels and the slice enables of the trim word. The unit current
+flows in the reference diode MREF (nfet_01v8, W = 4 um, L = 4 um), whose gate
+is ``vbn``. Every tail in the channel mirrors ``vbn`` with L = 4 um devices, 4 um
+of width per 5 uA.
+
+Design
+------
+
+Two current generators share the same res_high_po poly as the
+transconductors' degeneration, and the reference diode sums a blend of the two.
+
+- **Constant-gm core.** MN1, MN2 (four times MN1) and RB form the first cut's
+  beta multiplier, now with L = 4 um PMOS mirrors (MP1, MP2). Its current goes
+  as 1/(mu RB^2), so it falls by about 18 % from 27 C to -40 C. With it, the
+  transconductors keep their Gm, but the ratio of tail current to signal peak
+  shrinks when cold.
+- **V/R core.** A five-transistor OTA (MA1 to MA5) drives the PMOS gate ``g``
+  so that ``vb``, the top of RV, equals ``va``, the gate of the diode MV1. RV
+  then carries V_GS(MV1)/RV. MV1 runs at about 0.94 V, just above its
+  zero-temperature-coefficient point, where V_GS barely moves with temperature
+  and differs by less than 20 mV between the process corners. The current therefore
+  goes as 1/RV, as the transconductors' signal current does, and RV's own
+  +0.5e-3/K leaves a drift of +3 % to -4 % over -40 to 85 C. The OTA tail MA3
+  mirrors the constant-gm core, so the V/R core needs no bias of its own.
+- **Blend.** MBV takes a/8 of the V/R current from ``g`` and MBC takes
+  (8 - a)/8 of the constant-gm current from ``nb``. Both use the same
+  1 um by 4 um finger as the cores' PMOS devices, so the blend is set by finger
+  counts alone. a = 4 (half and half) is drawn.
+- **Common-mode levels.** MCM copies the V/R current into RCA and RCB in
+  series. vcm = V_GS(MV1) (RCA + RCB)/RV and vcmi = V_GS(MV1) RCB/RV, so both
+  are ratios of like resistors times a voltage that holds over temperature.
+  Neither follows the supply. CV1 and CV2 (0.8 pF MIM each) hold the lines
+  against kickback from the common-mode amplifiers' gates.
+- **Start-up.** Each core has its own start-up: a weak PMOS pull-up (MS1,
+  MSV1, about 0.1 uA) raises a node that turns on a pull-down on the core's
+  PMOS gate (MS3 on ``nb``, MSV3 on ``g``). Once the core's NMOS gate reaches a
+  V_GS (``na``, ``va``), MS2 or MSV2 pulls that node low and the pull-down lets
+  go. MS3 pulls ``nb`` to vss and never ties it to ``na``, which held the first
+  cut at 0.3 uA at ss.
+- **Slice enables.** Each trim bit drives ``enbk`` through a 2/1 um inverter
+  and ``enk`` through a second one. The lines are logic only. Every
+  transconductor makes its own slice tail line from ``vbn`` and switches each
+  slice with ``enk`` and ``enbk``, so the bias no longer sends a tail line per
+  slice. Each enable line drives some 54 small switch gates over about 1 mm.
+- **Test mode.** ``vbnt`` is the whole bias of the load termination. It
+  follows ``vbn`` through a transmission gate, and in test mode the gate opens
+  and an NMOS pulls the line to vss, which turns the load termination off.
+  The switches carry no current, so they are of minimum length.
+
+The cell holds 43 MOSFETs (22 nfet_01v8, 21 pfet_01v8), 4 res_high_po
+resistors, 3 cap_mim_m3_1 capacitors and 2 wire load estimates.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+   * - trim0 to trim3
+     - in
+     - trim word, static, code 7 nominal
+   * - test
+     - in
+     - high in test mode
+   * - vcm
+     - out
+     - 1.20 V, ladder and IF amplifier output common mode (gates only)
+   * - vcmi
+     - out
+     - 1.16 V, IF amplifier input bias (two 100 kohm resistors)
+   * - vbn
+     - out
+     - gate of the reference diode, 5 uA in W = 4 um, L = 4 um at tt
+   * - vbnt
+     - out
+     - load termination bias: vbn, vss in test mode
+   * - en0 to en3
+     - out
+     - vdd when trimk is high (slice k on)
+   * - enb0 to enb3
+     - out
+     - complements of en0 to en3
+
+Sizes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - W/L (um)
+     - note
+   * - MP1, MP2, MV3, MV4, MCM
+     - 8/4, nf = 8
+     - core PMOS and the vcm copy, 5 uA
+   * - MN1, MN2, RB
+     - 4/2, 16/2 (nf = 4), 1 x 40.6
+     - constant-gm core, K = 4
+   * - MV1, RV
+     - 1.2/4, 1 x 578
+     - V/R core, V_GS 0.94 V
+   * - MA1, MA2 / MA4, MA5 / MA3
+     - 4/1 / 2/2 / 2/2
+     - OTA pair, loads and 2.5 uA tail
+   * - CG
+     - 10 x 10 MIM
+     - dominant pole of the V/R loop
+   * - MBV, MBC
+     - 4/4 (nf = 4) each
+     - blend, a = 4
+   * - MREF
+     - 4/4
+     - reference diode
+   * - RCA, RCB, CV1, CV2
+     - 1 x 23.5, 1 x 715.5, 20 x 20 MIM each
+     - common-mode levels
+   * - MS1, MSV1 / MS2, MSV2 / MS3, MSV3
+     - 0.42/20 / 2/1 / 1/1
+     - start-up
+   * - inverters, vbnt switches
+     - 2/0.15 pfet, 1/0.15 nfet; 1/0.15
+     - slice enables and test mode
+
+Changing the blend and the common mode
+--------------------------------------
+
+The blend a/8 is set by MBV (W = a um, nf = a) and MBC (W = 8 - a um,
+nf = 8 - a), both L = 4 um. For a = 0 or a = 8 the device that would get no
+finger is deleted. The start-up deck holds the law's temperature factors for
+a = 4 (0.927 at -40 C and 1.053 at 85 C against 27 C). Another blend needs its
+own pair of factors there, which ``bias_current.sp`` gives as the weighted mean
+of the two pure laws.
+
+vcm moves by 1.6 mV for every micrometre of RCA, and RCB alone sets vcmi.
+The IF amplifier's headroom study put vcmi at 1.16 V, so RCB is 715.5 um and
+RCA 23.5 um, which keeps vcm at 1.20 V. vcm can go up to 1.25 V by adding
+about 31 um to RCA, and down to vcmi itself by removing RCA.
+
+Block results
+-------------
+
+Every figure below comes from the block decks in ``benches/blocks``, run as
+``python3 -m etalif.blocks benches/blocks/DECK.sp --corner C`` at the three
+corners of the limits. The temperature and supply sweeps are inside the decks.
+The decks check the reference current of every operating point, so a bias in
+its zero-current state fails the run.
+
+Unit current
+~~~~~~~~~~~~
+
+``bias_current.sp`` reads the blended law (a = 4) in the reference diode. It
+reads the pure laws in the cores' own branches (MV4 for a = 8, MP2 for a = 0),
+which carry what eight fingers of MBV or MBC would put into the diode. The
+process and its resistor corner come from the corner, and the supply is 1.8 V.
+
+.. list-table:: Unit current (uA)
+   :header-rows: 1
+
+   * - law
+     - process
+     - -40 C
+     - 27 C
+     - 85 C
+     - -40 C / 85 C against 27 C (%)
+   * - V/R (a = 8)
+     - tt
+     - 5.16
+     - 5.01
+     - 4.82
+     - +3.0 / -3.8
+   * - V/R (a = 8)
+     - ss
+     - 4.62
+     - 4.47
+     - 4.29
+     - +3.3 / -4.0
+   * - V/R (a = 8)
+     - ff
+     - 5.99
+     - 5.85
+     - 5.65
+     - +2.5 / -3.4
+   * - blend (a = 4)
+     - tt
+     - 4.66
+     - 5.02
+     - 5.29
+     - -7.3 / +5.3
+   * - blend (a = 4)
+     - ss
+     - 4.11
+     - 4.41
+     - 4.63
+     - -6.9 / +5.0
+   * - blend (a = 4)
+     - ff
+     - 5.50
+     - 5.97
+     - 6.32
+     - -8.0 / +5.8
+   * - constant gm (a = 0)
+     - tt
+     - 4.15
+     - 5.04
+     - 5.76
+     - -17.6 / +14.3
+   * - constant gm (a = 0)
+     - ss
+     - 3.61
+     - 4.37
+     - 4.98
+     - -17.2 / +14.0
+   * - constant gm (a = 0)
+     - ff
+     - 4.98
+     - 6.08
+     - 6.98
+     - -18.1 / +14.7
+
+The same deck gives the change from 1.7 to 1.9 V, the largest over the three
+temperatures.
+
+.. list-table:: Supply span, 1.7 to 1.9 V
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - V/R current (%)
+     - 0.08
+     - 0.07
+     - 0.11
+   * - blended current (%)
+     - 1.31
+     - 1.29
+     - 1.35
+   * - constant-gm current (%)
+     - 2.69
+     - 2.68
+     - 2.69
+   * - vbn, blended (mV)
+     - 1.27
+     - 1.18
+     - 1.43
+
+Common-mode levels
+~~~~~~~~~~~~~~~~~~
+
+``bias_levels.sp`` sweeps 1.7, 1.8 and 1.9 V at -40, 27 and 85 C on the
+corner's process and passives.
+
+.. list-table:: Common-mode levels
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - vcm, lowest to highest (V)
+     - 1.196 to 1.205
+     - 1.199 to 1.214
+     - 1.203 to 1.211
+   * - vcm, largest supply span (mV)
+     - 1.9
+     - 1.7
+     - 2.4
+   * - vcmi, lowest to highest (V)
+     - 1.156 to 1.165
+     - 1.159 to 1.174
+     - 1.163 to 1.170
+   * - vcmi, largest supply span (mV)
+     - 1.8
+     - 1.7
+     - 2.3
+
+Start-up and power
+~~~~~~~~~~~~~~~~~~
+
+``bias_startup.sp`` ramps two copies of the bias, each loaded by about 300
+unit mirrors on ``vbn`` (a 1200/4 um device, some 40 pF of gate) and 1 pF on
+``vcm``. The expected current is that of a steady copy at 27 C on the same
+process, scaled by the blended law to the run's temperature. The time given is
+from the supply reaching 90 % to the last time the reference current is more
+than 10 % off the expected value, and 0 when the bias is already there.
+
+.. list-table:: Start-up
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - ff at -40 C, 1.7 V
+     - ss at 85 C
+   * - after a 1 us ramp (us)
+     - 3.4
+     - 3.9
+     - 2.9
+     - 3.1
+     - 3.9
+   * - after a 1 ms ramp (us)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - settled error against the law (%)
+     - 0.0
+     - 0.4
+     - 0.5
+     - 0.8
+     - 0.3
+
+The last two columns come from ``--corner ff --temp -40 --vdd 1.7`` and
+``--corner ss --temp 85``, the cold and low-resistor case and the hot and slow
+case.
+
+.. list-table:: Power
+   :header-rows: 1
+
+   * - figure
+     - deck
+     - tt
+     - ss
+     - ff
+   * - bias power at 1.8 V, 27 C (uW)
+     - bias_current.sp
+     - 60.2
+     - 52.9
+     - 71.4
+   * - bias power at the corner's own supply and temperature, test high (uW)
+     - bias_switches.sp
+     - 60.2
+     - 46.4
+     - 80.8
+
+Enables and test mode
+~~~~~~~~~~~~~~~~~~~~~
+
+``bias_switches.sp`` sets code 7 (trim 0111). In normal mode ``vbnt`` equals
+``vbn`` (0.743 V at tt). With ``test`` high it sits within 20 nV of vss while
+``vbn`` does not move. ``en0`` to ``en2`` and ``enb3`` sit at the supply, and
+the other enables within 0.1 mV of vss. These hold at all three corners.
+
+The same deck toggles ``trim0`` with 0.2 ns edges and reads ``en0`` and
+``enb0``, each loaded by 27 NMOS and 27 PMOS gates of 1/0.15 um and 0.15 pF
+of wire. Edges are from 10 % to 90 % of the supply, and the delay is from
+``trim0`` to ``en0`` at half the supply.
+
+.. list-table:: Enable edges
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - en0 fall / rise (ns)
+     - 0.80 / 1.07
+     - 0.90 / 1.35
+     - 0.73 / 0.95
+   * - enb0 fall / rise (ns)
+     - 0.62 / 1.02
+     - 0.68 / 1.33
+     - 0.57 / 0.89
+   * - delay, slice off / on (ns)
+     - 1.16 / 1.06
+     - 1.55 / 1.36
+     - 0.97 / 0.88
+   * - largest step beyond vdd / below vss (mV)
+     - 6.7 / 3.7
+     - 7.3 / 4.9
+     - 6.1 / 2.4
+
+Every edge crosses 10 %, 50 % and 90 % of the supply once and is monotonic
+between them, and the lines settle at the rails. The steps beyond the rails
+come from gate-drain coupling in the drivers and stay below 8 mV, so the
+2/1 um inverters were kept. The trim word is static, so the edges only set
+how fast a slice switches.
+
+Design notes
+------------
+
+- The first cut drew its unit current from the constant-gm core alone. That
+  law loses 18 % from 27 C to -40 C (table above), the transconductors' tail
+  over peak ratio falls with it, and IM3 was worst at the cold corner. The V/R
+  core removes that dependence, and the blend leaves the choice of law to the
+  transconductor's characterisation.
+- The first cut took vcm and vcmi from a supply divider, so vcm moved by 67 mV
+  between 1.8 and 1.7 V. Both are now a current times a resistor, and they move
+  by at most 2.4 mV over the supply range.
+- At ss, 1.7 V and -40 C, the PMOS gate ``g`` sits at 0.39 V and the OTA tail
+  node near 0.25 V, so MA2 has only 0.13 V of V_DS. The OTA still holds
+  ``vb`` within 1.3 mV of ``va`` (0.14 % of the current) in a SPICE
+  prototype of the same sizes. Doubling the width of the PMOS mirrors added
+  35 mV of margin but made the operating point need gmin stepping at ff, so it
+  was not adopted.
+- The V/R generator keeps the supply out of the current because the OTA holds
+  both core branches at the same V_DS. The constant-gm core has no such loop
+  and moves by 2.7 % over the supply range.
+
+Not run
+-------
+
+- Mismatch samples: the OTA offset moves the V/R current by about 0.1 % per
+  millivolt, and the blend's finger ratio sets a as drawn.
+- The bias inside the channel and with the transconductors: only the bias
+  block decks were run on this port list. The IF amplifier block decks still
+  instantiate the earlier list with the slice tail lines.
+- The enable edges of the full channel: the deck loads only ``en0`` and
+  ``enb0``, with lumped gates and wire.
+- The loop stability of the V/R core was checked only by a 0.2 uA step into
+  ``g`` in the prototype at ss and -40 C, which settled within 0.5 us with an
+  undershoot below 1 mV, and by the start-up transients.
