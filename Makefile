@@ -9,7 +9,7 @@ CELLS    := etalif_bias etalif_ifa etalif_gm etalif_testosc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAIN_BENCHES := function trim im3 testmode
 
-.PHONY: all deps netlists rtl benches blocks test pytest signoff prototype clean
+.PHONY: all deps netlists rtl benches blocks test pytest signoff prototype calibrate clean
 all: deps netlists rtl benches
 
 # Python packages the benches and tests import
@@ -50,6 +50,10 @@ blocks: netlists
 
 prototype:
 	$(PYTHON) -m etalif.prototype
+
+# Trim constants of etalif.trim (rho and the slice exponent), taken at tt
+calibrate: netlists
+	$(SIGNOFF) sim benches/calibrate.toml calibrate --corner tt --out build/calibrate
 
 pytest: deps netlists rtl
 	$(PYTHON) -m pytest -q

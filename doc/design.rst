@@ -89,3 +89,67 @@ it down to about 3.6:
   line to keep its headroom on the cells that sense X2, X4 and node 3.
 - res_high_po source degeneration on the PMOS loads, whose current noise
   then approaches 4kT/R instead of 2.2·4kT·gm.
+
+Budgets
+-------
+
+The channel's limits are 4 mW at tt, 18 nV/rtHz at 1 MHz and -40 dBc of IM3
+at every corner. We split them as follows. The achieved block figures come
+from the block decks at tt, code 7 (``python3 -m etalif.blocks``).
+
+===============================  ===============  =========================
+figure                           budget           block figure
+===============================  ===============  =========================
+nine transconductors             2.5 to 3.0 mW    3.1 mW (estimate, gm_cells)
+IF amplifier                     0.85 mW          0.83 mW (ifa_ac)
+bias                             0.1 mW           0.06 mW (bias_current)
+transconductor eps               3.5              3.64 (gm_noise)
+ladder noise, input-referred     12 nV/rtHz       about 12.3 (from eps)
+IF amplifier noise               9.5 to 10.5      11.5 nV/rtHz (ifa_noise)
+IM3 of one cell, node-5 level    -55 dBc          -55.0 dBc (gm_im3)
+IM3 of the IF amplifier          -55 dBc          -57.9 dBc (ifa_im3)
+===============================  ===============  =========================
+
+The ladder's input-referred noise is about 16.9 nV/rtHz times the square root
+of (eps/10)(Rt/7 kOhm), a scaling of the first cut's breakdown (eps near 10 at
+7 kOhm). The two noise figures add in power, so the channel sits near
+17 nV/rtHz at 27 C, and 85 C adds a few percent.
+
+Headroom
+~~~~~~~~
+
+At 1.7 V, at -40 and 85 C and at every IM3 peak plus the fast corner's 12 %,
+every tail, pair, load and amplifier device must keep 50 mV above V_DSAT.
+
+- The tightest node is X4, at +-0.20 V per side (+-0.23 V at ff). On the load
+  side vcm = 1.20 V leaves about 0.27 V under the supply for the load's
+  V_DSAT and its degeneration drop, which is sized at the highest unit
+  current (ff, 85 C).
+- On the tail side the drop across the degeneration halves is about k times
+  the cell's own input peak over two, so the tails run near weak inversion
+  (V_DSAT 57 to 98 mV) and the pair's body sits on the tail node.
+- The IF amplifier's follower and M3 share the room between vcmi and vss, so
+  vcmi is 1.16 V and M3 and M4 carry only 35 mV of degeneration.
+
+Tail law
+~~~~~~~~
+
+At a held code the edge follows Gm/C. The bias block sums half a V/R current
+and half a constant-gm current, both on res_high_po. Gm then moves by at
+most 3.8 % and k by at most 10.6 % from -40 to 85 C over the three process
+corners. A pure V/R current would hold k but lets the pair's 1/gm move Gm by
+about 5 %, and a pure constant-gm current holds Gm to 3 % but moves k by
+17 %. The trim is chosen at 27 C and held, so the temperature term stays in
+the edge budget.
+
+Edge after trim
+~~~~~~~~~~~~~~~
+
+The edge window is 3.0 MHz +-8 %. Its terms are the trim step (about
++-2.2 % between codes), temperature at a held code (up to 3.8 %), the count
+(+-0.5 % for one count in about 220), the ratio rho of the edge to the
+oscillation frequency taken from tt (0.853 at tt against 0.841 at ss, 1.4 %),
+and supply and mismatch.
+
+The slice law is edge(code) = edge(7)·((25 + code)/32)^1.154, fitted over codes
+0 to 15 at tt (1.150 at ss).

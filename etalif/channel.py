@@ -43,7 +43,7 @@ wrdata {name}_wave.txt vdiff
     names = ["done", "overflow"] + ["count%d" % bit for bit in range(9)]
     reads = "\n".join(f"meas tran {n}_level find v({n}) at={TEST_RUN - 20e-9:.6g}" for n in names)
     body = body.replace("{READS}", reads).replace("{SAVES}", " ".join(f"v({n})" for n in names))
-    log = sim.run(name, sim.deck("* ETALIF test mode", body, at_production))
+    log = sim.run(name, sim.deck("* ETALIF test mode", body, at_production), minutes=60)
     names = [n + "_level" for n in names]
     levels = _printed(log, names)
     bits = [_logic(levels[n], n) for n in names]
@@ -258,28 +258,29 @@ NODES = {
 }
 
 
-def twotone(name, code, emf, f1=1.9e6, f2=2.1e6, start=25e-6, stop=35e-6):
+def twotone(name, code, emf, f1=1.9e6, f2=2.1e6, start=25e-6, stop=35e-6, tone_start=10e-6):
     """IM3 at the output, the peak differential swing of each ladder node after start, and each
     cell's tail and peak signal current on its p side.
 
-    The tails come from the operating point; the peak is the largest excursion of the summed
+    The tails are read at the quiescent point just before the tones start (the deck powers up
+    from 0 V, so its .op would be unbiased); the peak is the largest excursion of the summed
     pair current of all slices from its mean after start. Returns
     (dBc, tone amplitudes, product amplitudes, {node: peak V}, {cell: (tail A, peak A)}).
     """
     lets = "\n".join(f"let {node} = v({p}) - v({n})" for node, (p, n) in NODES.items())
+    quiet = 0.95 * tone_start
     tails = "\n".join(f"let tail{index} = 0.5*(" + " + ".join(f"abs({_tail_current(cell, part)})" for part in SLICES) + ")"
-                      + f"\nprint tail{index}" for index, cell in enumerate(GM_CELLS))
-    saves = " ".join(_pair_current(cell, part) for cell in GM_CELLS for part in SLICES)
+                      + f"\nmeas tran quiescent{index} find tail{index} at={quiet:.4g}" for index, cell in enumerate(GM_CELLS))
+    saves = " ".join(_pair_current(cell, part) + " " + _tail_current(cell, part) for cell in GM_CELLS for part in SLICES)
     pairs = "\n".join(f"let pair{index} = " + " + ".join(_pair_current(cell, part) for part in SLICES)
                       for index, cell in enumerate(GM_CELLS))
     pair_names = " ".join(f"pair{index}" for index in range(len(GM_CELLS)))
     body = f"""
-.param code={code} emf1={emf} emf2={emf} f1={f1} f2={f2} tone_start=10u
+.param code={code} emf1={emf} emf2={emf} f1={f1} f2={f2} tone_start={tone_start:.4g}
 .control
-op
-{tails}
 save {' '.join(f'v({p}) v({n})' for p, n in NODES.values())} {saves}
 tran 2n {stop:.4g} 0 5n
+{tails}
 {lets}
 {pairs}
 linearize {' '.join(NODES)} {pair_names}
@@ -287,7 +288,7 @@ wrdata {name}_wave.txt {' '.join(NODES)} {pair_names}
 .endc
 """
     log = sim.run(name, sim.deck("* ETALIF two-tone", body))
-    tail_levels = _printed(log, [f"tail{index}" for index in range(len(GM_CELLS))])
+    tail_levels = _printed(log, [f"quiescent{index}" for index in range(len(GM_CELLS))])
     # wrdata repeats the time column before every vector
     vectors = list(NODES) + [f"pair{index}" for index in range(len(GM_CELLS))]
     wave = measure.read_table(sim.corner()["folder"] / f"{name}_wave.txt", 2 * len(vectors), min_rows=1000)
@@ -298,7 +299,7 @@ wrdata {name}_wave.txt {' '.join(NODES)} {pair_names}
     cells = {}
     for index, cell in enumerate(GM_CELLS):
         pair = columns[f"pair{index}"][keep]
-        tail = tail_levels[f"tail{index}"]
+        tail = tail_levels[f"quiescent{index}"]
         if tail <= 0:
             raise measure.MeasureError("cell %s has no tail current at the operating point" % cell)
         cells[cell] = (tail, float(np.max(np.abs(pair - np.mean(pair)))))

@@ -2,9 +2,10 @@
 
 ETALIF is the low-IF channel filter of a GPS L1 receiver in SKY130. It takes the differential IF
 from a passive mixer (400 ohm source), amplifies it by 10 dB and shapes it with a fifth-order
-Butterworth gm-C ladder at 3.0 MHz. The ladder's two floating inductors are gyrators with unequal
-transconductances, sized for equal peak swing on every node. A constant-gm bias sets every
-transconductor, and a 4-bit word switches binary slices of all of them together. In test mode the
+Butterworth gm-C ladder at 3.0 MHz with 10 kohm terminations. The ladder's two floating inductors
+are gyrators with unequal transconductances, sized for equal peak swing on every node. Each
+transconductor is a degenerated pair with a common tail and degenerated loads, biased by a blend of
+a V/R and a constant-gm current, and a 4-bit word switches binary slices of all of them together. In test mode the
 last gyrator oscillates, a counter measures it against the 16.368 MHz reference clock, and a
 Python procedure turns the count into the trim word.
 
@@ -12,7 +13,7 @@ Python procedure turns the count into the trim word.
  inp/inn --> IFA --> node1 -[L2 gyrator]- node3 -[L4 gyrator]- node5 --> outp/outn
              |R2      C1                  C3                   C5  gm termination (off in test)
              |                                                 -G + kick (test) -> squarer -> osc -> counter -> count[8:0]
- bias (constant gm, V_CM, slice enables from trim[3:0]) --> every block        clk --^
+ bias (V/R and constant-gm blend, V_CM, slice enables) --> every block        clk --^
 ```
 
 ## Results
@@ -68,16 +69,16 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 `signoff/pending`. It also needs ngspice, xschem, Icarus Verilog, Yosys and the sky130A kit in
 `$PDK_ROOT`, all of which the machine provides.
 
-Other targets: `make blocks` runs the block decks in `benches/blocks/` at tt, ss and ff;
-`make prototype` prints the ladder's sized values; `make schematics` rewrites the generated
-schematics from their size tables.
+Other targets: `make blocks` runs the block decks in `benches/blocks/` at the corners of the
+limits file; `make prototype` prints the ladder's sized values; `make calibrate` measures the trim
+constants (the edge at every code, rho and the slice exponent) at tt.
 
 ## Pins
 
 | pin | kind | function |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
-| inp, inn | analog in | IF from the mixer, DC-coupled, common mode set to 1.10 V inside |
+| inp, inn | analog in | IF from the mixer, DC-coupled, common mode set to 1.16 V inside |
 | outp, outn | analog out | to the limiter, common mode 1.20 V, 0.3 pF per pin |
 | trim[3:0] | digital in | trim word, static, code 7 nominal |
 | test | digital in | test mode: load termination off, -G, kick and squarer on |
@@ -89,10 +90,10 @@ schematics from their size tables.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells `etalif_bias`, `etalif_ifa`, `etalif_gm`, `etalif_testosc`; `gen/` writes the last three from their size tables |
+| `xschem/` | leaf cells `etalif_bias`, `etalif_ifa`, `etalif_gm`, `etalif_testosc`, each a wired schematic with its symbol |
 | `spice/` | hand-written levels `etalif_gyrator`, `etalif_ladder`, `etalif_channel`, and the counter's d_cosim wrapper |
 | `rtl/` | `etalif_counter.sv`, its d_cosim wrapper and testbenches |
-| `etalif/` | `prototype.py` (ladder from the prototype), `measure.py`, `trim.py`, and the bench runs |
+| `etalif/` | `prototype.py` (ladder from the prototype), `measure.py`, `trim.py`, `blocks.py` (block decks at the corners), and the bench runs |
 | `benches/` | sign-off benches and `blocks/`, the block decks |
 | `signoff/` | configuration, the copy of the locked limits, and `pending` |
 | `doc/` | design notes, the review table and the notes on design failures |
