@@ -98,14 +98,15 @@ Block results
 
 ``testosc_osc.sp`` puts the cell on a resonator of ideal elements scaled to
 node 5 at Rt = 10 kohm: 3.28 pF differential (C5), 631 uH and 100 kohm, centred
-at 1.20 V through the inductor and resistor halves, which also carry the pair's
-DC current. The 100 kohm loss stands for the ladder's own loss on node 5. It is
+at the bias block's vcm through a testbench buffer and the inductor and
+resistor halves, which also carry the pair's DC current. The 100 kohm loss stands for the ladder's own loss on node 5. It is
 the first cut's channel scaled from Rt = 7 kohm, where a 6 uA tail settled at
 0.25 V, and 4.2 uA on this resonator settles at the same level (Q = 7.2 at
 3.50 MHz). ``test`` rises at 1 us in 2 ns. ``testosc_off.sp`` holds ``test`` low
-while ideal sources put 0.3 V peak differential at 3 MHz on node 5. Both decks
-take ``vbn`` from an ideal 5 uA in a W = 4 um, L = 4 um diode, so the bias
-block's own spread is not in these figures. Each deck runs as
+while sources put 0.3 V peak differential at 3 MHz on node 5 around vcm. Both
+decks take ``vbn`` and vcm from a bias block at code 7 on a supply of its own
+(its unit current is 5.02, 4.08 and 6.36 uA at tt, ss and ff), so the supply
+current is the test cells' alone. Each deck runs as
 ``python3 -m etalif.blocks benches/blocks/DECK.sp --corner C``.
 
 .. list-table::
@@ -118,9 +119,9 @@ block's own spread is not in these figures. Each deck runs as
      - ff
    * - start-up, test rising to 90 % of the settled envelope (us)
      - testosc_osc.sp
-     - 3.12
      - 2.98
-     - 3.40
+     - 3.57
+     - 2.67
    * - kick length, kick above half the supply (us)
      - testosc_osc.sp
      - 0.20
@@ -128,29 +129,29 @@ block's own spread is not in these figures. Each deck runs as
      - 0.17
    * - largest node-5 swing during the first 0.6 us (mV)
      - testosc_osc.sp
-     - 20.9
-     - 15.1
-     - 23.7
+     - 21.2
+     - 8.3
+     - 42.9
    * - settled amplitude, peak differential (V)
      - testosc_osc.sp
-     - 0.245
-     - 0.246
-     - 0.242
+     - 0.247
+     - 0.196
+     - 0.319
    * - oscillation frequency from osc's rising edges (MHz)
      - testosc_osc.sp
-     - 3.4623
-     - 3.4620
-     - 3.4623
+     - 3.4624
+     - 3.4611
+     - 3.4632
    * - offset from the resonator's own 3.4984 MHz (%)
      - testosc_osc.sp
      - -1.03
-     - -1.04
-     - -1.03
+     - -1.07
+     - -1.01
    * - osc duty cycle (%)
      - testosc_osc.sp
      - 49.8
      - 50.2
-     - 49.3
+     - 49.5
    * - supply current, test low (uA)
      - testosc_osc.sp
      - 0.0003
@@ -158,14 +159,14 @@ block's own spread is not in these figures. Each deck runs as
      - 0.034
    * - supply current, test high (uA)
      - testosc_osc.sp
-     - 7.59
-     - 7.23
-     - 8.80
+     - 7.63
+     - 5.93
+     - 10.53
    * - DC current taken from node 5, test high (uA)
      - testosc_osc.sp
-     - 4.06
-     - 4.00
-     - 4.09
+     - 4.08
+     - 3.26
+     - 5.21
    * - highest osc with test low (V)
      - testosc_off.sp
      - 4e-9
@@ -186,7 +187,8 @@ Design notes
 - The first kick (1 uA for 0.13 us) gave only 11 mV, because a pulse that is a
   large part of a period excites the fundamental weakly, and start-up took
   8.5 us at tt. The first cut then used 2 uA for about 0.15 us. At Rt =
-  10 kohm the node impedance is higher, so 1 uA for 0.2 us gives 15 to 24 mV.
+  10 kohm the node impedance is higher, so 1 uA for 0.2 us gives 8 to 43 mV
+  over the corners with the bias block's current.
 - With W = 4 um the pair was not deep in weak inversion and grew slowly. At
   W = 16 um it has the most gm per microampere, and the growth depends on the
   damping of the real ladder, so the channel bench must confirm the start-up
@@ -201,5 +203,9 @@ Design notes
   common-mode amplifier, a PMOS diode at ss sits only about 30 mV above the
   source of an NMOS pair whose gates are at 1.2 V.
 
+The tail follows the bias block's unit current, so the settled amplitude
+spreads from 0.20 V at ss to 0.32 V at ff on this resonator. The channel's
+own amplitude and start-up are in the ``testmode`` bench.
+
 Not yet run: mismatch samples, so the comparator offset and its effect on the
-duty cycle are not shown. The redrawn cell has not yet run inside the channel.
+duty cycle are not shown.

@@ -1,6 +1,7 @@
 etalif_testosc start-up, amplitude, frequency and duty cycle on an LC resonator with the ladder's node-5 loss
 .include corner.spice
 .include build/netlist/etalif_testosc.spice
+.include build/netlist/etalif_bias.spice
 .options reltol=1e-4 method=gear
 
 * Node 5 of the ladder at Rt = 10 kohm: C5 = 0.618/(wc Rt) differential, tuned to 3.5 MHz.
@@ -10,13 +11,16 @@ etalif_testosc start-up, amplitude, frequency and duty cycle on an LC resonator 
 .csparam cres={cres} lres={lres} supply={vdd}
 
 * SUPPLY AND BIAS
+* The bias block at code 7 has a supply of its own, so idd is the test cells' alone.
 vsupply vdd 0 {vdd}
-iref 0 vbn 5u
-xref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+vbias vbias 0 {vdd}
+xbias vbias 0 vbias vbias vbias 0 0 vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_bias
 
 * RESONATOR
-* Half inductors and half loss resistors to a 1.2 V centre, which also carries the pair's DC current.
-vcentre centre 0 1.2
+* Half inductors and half loss resistors to a centre at the bias block's vcm, buffered because it
+* also carries the pair's DC current.
+ecentre buffered 0 vcm 0 1
+vcentre buffered centre 0
 lp n5p centre {lres/2}
 ln n5n centre {lres/2}
 rp n5p centre {rres/2} noisy=0
@@ -30,6 +34,12 @@ cosc osc 0 10f
 x1 vdd 0 n5p n5n test vbn osc etalif_testosc
 
 .control
+op
+let reference_ua = 1e6*@m.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+echo reference_ua = $&reference_ua
+if reference_ua < 3.5 or reference_ua > 6.5
+  echo "Error: bias reference current $&reference_ua uA, expected near 5 uA"
+end
 tran 1n 16u 0 2n
 let vd = v(n5p) - v(n5n)
 let vabs = abs(vd)
