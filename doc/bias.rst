@@ -414,9 +414,8 @@ Not run
 
 - Mismatch samples: the OTA offset moves the V/R current by about 0.1 % per
   millivolt, and the blend's finger ratio sets a as drawn.
-- The bias inside the channel and with the transconductors: only the bias
-  block decks were run on this port list. The IF amplifier block decks still
-  instantiate the earlier list with the slice tail lines.
+- The bias's own figures inside the channel: the channel benches run with
+  it, but they print the channel's figures, not the bias block's.
 - The enable edges of the full channel: the deck loads only ``en0`` and
   ``enb0``, with lumped gates and wire.
 - The loop stability of the V/R core was checked only by a 0.2 uA step into

@@ -153,3 +153,41 @@ and supply and mismatch.
 
 The slice law is edge(code) = edge(7)·((25 + code)/32)^1.154, fitted over codes
 0 to 15 at tt (1.150 at ss).
+
+Noise breakdown
+---------------
+
+The ``trim`` bench lists every device's share of the output noise at 1 MHz
+from the .noise device listing and refers it to the input. From the sign-off
+run on a clean clone (schematic, trimmed code, nV/rtHz):
+
+====================================  =======  =======  =======
+group                                 tt       ss       ff
+====================================  =======  =======  =======
+IF amplifier, all devices             11.49    10.79    11.72
+ladder load resistors                 7.15     6.98     7.28
+ladder loads                          6.71     6.15     7.11
+ladder degeneration resistors         6.34     5.90     6.65
+ladder pairs                          3.74     3.42     4.04
+ladder tails, loops, switches         0.01     0.01     0.01
+total                                 16.80    15.79    17.37
+====================================  =======  =======  =======
+
+The five largest single devices at tt are all in the IF amplifier: R1
+(4.94 nV/rtHz), the two followers M1P and M1N (3.73 each) and the two mirror
+outputs M4P and M4N (3.50 each). The ladder's tails no longer appear, because
+their noise is common mode.
+
+Results on the schematic
+------------------------
+
+A sign-off run on a clean clone (``.ci/run``) gave, at tt, ss and ff: the edge
+after trim at 3.00, 3.01 and 2.96 MHz (2.98 to 3.01 MHz in five mismatch
+samples, 2.80 and 2.94 MHz at 1.7 V and 85 C on ss and ff), noise at 16.80,
+15.79 and 17.37 nV/rtHz, IM3 at -43.0, -44.2 and -38.1 dBc, and 3.96 mW at
+tt. IM3 at ff misses its row, and so does ff at 1.7 V and 85 C (-35.3 dBc).
+The README's table has every figure.
+
+The same run took 68 minutes on eight cores and 414 CPU-minutes, because each
+of its 13 test-mode transients with the counter in d_cosim takes about half
+an hour with eight runs sharing the machine (``doc/failures/testmode_time.rst``).

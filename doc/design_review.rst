@@ -103,20 +103,21 @@ Where a run is named, the figure comes from ``signoff run`` on
        tail-to-peak ratio follows 1/(mu R) and falls near 1.0 at -40 C on a
        typical part; IM3 may reach -39 dBc where no corner looks.
      - serious
-     - Open: budget the ratio at -40 C and raise tails and degeneration within
-       the power and noise limits. The case holds: -24.9 dBc at tt and -24.4
-       at ff at -40 C, against -31.3 and -35.0 at their own temperatures.
-     - ``im3_cold`` row of ``signoff/etalif.toml``, tt and ff at -40 C
-       (pending).
+     - The tails follow half a V/R and half a constant-gm current, which
+       holds k within 10.6 % from -40 to 85 C, and k is 2.3 at 27 C. The
+       first cut gave -24.9 and -24.4 dBc at -40 C on tt and ff; the rebuilt
+       channel gives -43.0 and -40.5 dBc.
+     - ``im3_cold`` row of ``signoff/etalif.toml``, tt and ff at -40 C (met).
    * - R2
      - At 1.7 V and 85 C the hot bias current raises the PMOS load's V_DSAT to
        about 0.31 V, so a trimmed fast part leaves saturation at the positive
        peak.
      - serious
-     - Open for IM3: -35.3 dBc at ss and -32.6 at ff. The edge after trim
-       holds (2.93 and 2.88 MHz), and the loads keep 375 mV above V_DSAT at
-       the operating point, but the IF amplifier keeps only 49 mV at ff.
-     - ``im3_hot_low_supply`` (pending) and ``edge_hot_low_supply`` (met)
+     - Open at ff. Load degeneration is sized at the highest unit current
+       (ff, 85 C) and the loads keep 53 mV at the X4 peak there
+       (``gm_headroom``), but IM3 at ff, 1.7 V and 85 C is -35.3 dBc (first
+       cut -32.6); ss gives -43.9 dBc.
+     - ``im3_hot_low_supply`` (pending at ff) and ``edge_hot_low_supply``
        rows, ss and ff at 1.7 V and 85 C.
    * - R3
      - Reading the slice law as edge proportional to units picks code 0 for a

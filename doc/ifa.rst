@@ -171,9 +171,12 @@ load estimates. Each deck in ``benches/blocks`` runs at a corner with
 ``python3 -m etalif.blocks benches/blocks/DECK.sp --corner C``. Every deck
 takes ``vbn`` and ``vcm`` from an instance of ``etalif_bias`` (code 7, test
 low, nothing else on its reference) and checks the reference current, which
-is 5.02, 4.08 and 6.36 uA at tt, ss and ff. The bias block still gives
-``vcmi`` = 1.10 V, so the decks drive ``vcmi`` from an ideal 1.16 V source
-until the bias block is changed.
+is 5.02, 4.08 and 6.36 uA at tt, ss and ff. The table below was run with
+``vcmi`` from an ideal 1.16 V source, before the bias block's ``vcmi`` was
+moved to 1.16 V. The decks now take ``vcmi`` from the bias block (1.164 V at
+tt), and a rerun of all five at tt gave the same figures within 3 mV of
+margin and 0.1 dB (noise 11.49 nV/rtHz, IM3 -57.8 dBc, M1 and M3 margins
+0.097 and 0.104 V). ss and ff were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -376,8 +379,8 @@ its source resistor's drop added and ``xp`` at its lowest. The sum of the two
 margins does not depend on ``vcmi``. It falls by about 1.2 times the drop on
 RS3 and is smallest at ff, where the bias block also gives 27 % more current
 than at tt. ``vcmi`` only moves margin from M1 to M3: at 1.16 V the two share
-the ff margin (0.057 and 0.055 V), and at the bias block's 1.10 V M3 would fall
-below 50 mV at ff.
+the ff margin (0.057 and 0.055 V), and at the bias block's earlier 1.10 V M3
+would fall below 50 mV at ff.
 
 The output PMOS loses its margin at the output's crest at 1.7 V. With the
 output at 1.37 V, M5 has 0.33 V for its source resistor, its V_DSAT and the
@@ -436,5 +439,6 @@ Common-mode offset
   balance to supply it. M14 is now 1.3 times M10, and the output common mode
   is within 10 mV of vcm at every corner.
 
-Not yet run: mismatch samples, a transient start-up from a supply ramp, and
-every deck with ``vcmi`` from ``etalif_bias`` itself (it still gives 1.10 V).
+Not yet run: mismatch samples of the block alone and a transient start-up of
+the block from a supply ramp. Every kept deck now takes ``vcmi`` (1.16 V) and
+``vcm`` from ``etalif_bias``.

@@ -18,40 +18,47 @@ Python procedure turns the count into the trim word.
 
 ## Results
 
-This is a first cut. Rows that are not met stand in `signoff/pending` with their figures.
+The cells were rebuilt for dynamic range at Rt = 10 kohm (see `doc/design.rst`). Rows that are not
+met stand in `signoff/pending` with their figures.
 
-The figures below come from one `signoff run signoff/etalif.toml -j 8` on the schematics at the
-three corners of the lock (tt 1.8 V 27 C; ss 1.7 V -40 C with resistors and capacitors high; ff
-1.9 V 85 C with both low), with five mismatch samples for the edge. The bench that printed each is
-named; `signoff sim signoff/etalif.toml BENCH --corner tt` repeats one corner. Nothing is drawn yet,
-so no figure comes from an extracted layout, and there is no model yet.
+The figures below come from one `.ci/run` on a clean clone (`signoff run signoff/etalif.toml -j 8`)
+on the schematics at the three corners of the lock (tt 1.8 V 27 C; ss 1.7 V -40 C with resistors
+and capacitors high; ff 1.9 V 85 C with both low), with five mismatch samples for the edge. The bench
+that printed each is named; `signoff sim signoff/etalif.toml BENCH --corner tt` repeats one corner.
+Nothing is drawn yet, so no figure comes from an extracted layout, and there is no model yet.
 
 | figure | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
-| -3 dB edge after trim (MHz) | 2.76 to 3.24 | 2.99 | 3.10 | 2.91 | trim | met on the schematic |
-| edge, 5 mismatch samples at tt (MHz) | 2.76 to 3.24 | 2.98 to 3.08 | | | trim | met on the schematic |
-| edge at code 7, untrimmed (MHz) | reported | 2.99 | 2.43 | 3.79 | trim | reported |
-| trim code picked by the procedure | | 7 | 15 | 0 | trim | |
-| attenuation at 8 MHz against 1 MHz (dB) | at least 35 | 42.7 | 42.8 | 42.5 | trim | met on the schematic |
-| input-referred noise at 1 MHz (nV/rtHz) | at most 18 | 23.1 | 21.3 | 24.4 | trim | open |
-| IM3, 2 x 50 mV at 1.9 and 2.1 MHz (dBc) | at most -40 | -31.3 | -25.9 | -35.0 | im3 | open |
-| test-mode start-up (us) | at most 20 | 4.8 | 6.4 | 3.6 | testmode | met on the schematic |
-| edge predicted from the count (%) | at most 5 | 0.49 | 1.35 | 0.42 | testmode | met on the schematic |
-| passband gain at 1 MHz (dB) | 9 to 11 at tt, 8 to 12 | 9.60 | 9.74 | 9.45 | function | met on the schematic |
-| supply power, normal mode (mW) | at most 4 at tt | 3.41 | | | function | met on the schematic |
-| phase margin, transconductor common-mode loop (deg) | at least 45 | 71.6 | 73.8 | 69.3 | stability | met on the schematic |
-| phase margin, IF amplifier buffer loop (deg) | at least 45 | 76.2 | 74.4 | 77.8 | stability | met on the schematic |
-| phase margin, IF amplifier common-mode loop (deg) | at least 45 | 57.7 | 60.2 | 56.6 | stability | met on the schematic |
-| bias start-up, 1 us / 1 ms supply ramp (us) | at most 10 | 1.5 / 0 | 2.1 / 0 | 1.1 / 0 | startup | met on the schematic |
+| -3 dB edge after trim (MHz) | 2.76 to 3.24 | 3.00 | 3.01 | 2.96 | trim | met on the schematic |
+| edge, 5 mismatch samples at tt (MHz) | 2.76 to 3.24 | 2.98 to 3.01 | | | trim | met on the schematic |
+| edge at 1.7 V and 85 C after trim (MHz) | 2.76 to 3.24 | | 2.80 | 2.94 | trim | met on the schematic |
+| edge at code 7, untrimmed (MHz) | reported | 3.00 | 2.47 | 3.76 | trim | reported |
+| trim code picked by the procedure | | 7 | 13 | 1 | trim | |
+| attenuation at 8 MHz against 1 MHz (dB) | at least 35 | 41.4 | 42.0 | 41.4 | trim | met on the schematic |
+| input-referred noise at 1 MHz (nV/rtHz) | at most 18 | 16.80 | 15.79 | 17.37 | trim | met on the schematic |
+| noise, 5 mismatch samples at tt (nV/rtHz) | at most 18 | 16.80 to 17.01 | | | trim | met on the schematic |
+| IM3, 2 x 50 mV at 1.9 and 2.1 MHz (dBc) | at most -40 | -43.0 | -44.2 | -38.1 | im3 | open at ff |
+| IM3 at -40 C (dBc) | at most -40 | -43.0 | | -40.5 | im3 | met on the schematic |
+| IM3 at 1.7 V and 85 C (dBc) | at most -40 | | -43.9 | -35.3 | im3 | open at ff |
+| test-mode start-up (us) | at most 20 | 5.0 | 6.0 | 4.4 | testmode | met on the schematic |
+| edge predicted from the count (%) | at most 5 | 0.92 | 2.20 | 0.40 | testmode | met on the schematic |
+| passband gain at 1 MHz (dB) | 9 to 11 at tt, 8 to 12 | 9.60 | 9.54 | 9.64 | function | met on the schematic |
+| supply power, normal mode (mW) | at most 4 at tt | 3.96 | | | function | met on the schematic |
+| phase margin, transconductor common-mode loop (deg) | at least 45 | 82.6 | 84.1 | 81.4 | stability | met on the schematic |
+| phase margin, IF amplifier buffer loop (deg) | at least 45 | 76.8 | 75.1 | 78.1 | stability | met on the schematic |
+| phase margin, IF amplifier common-mode loop (deg) | at least 45 | 59.1 | 60.7 | 58.3 | stability | met on the schematic |
+| bias start-up, 1 us / 1 ms supply ramp (us) | at most 10 | 4.1 / 0 | 4.8 / 0 | 3.5 / 0 | startup | met on the schematic |
 | counter bench failures, unknown outputs after reset | 0 | 0, 0 | | | counter_rtl | met |
 | model against transistors, SFDR, counter slack and routing | | | | | | not built |
 
 The trim bench also prints, without a limit, the smallest V_DS - V_DSAT of each group of devices at
-the operating point (tails 239, 194 and 266 mV at tt, ss and ff) and the largest share of one
-common-mode loop's load current taken from the other loop on a shared node (5.7, 8.4 and 4.5 %).
-The im3 bench prints the peak-to-tail ratio of every transconductor (at most 0.77 at tt, 0.86 at
-ff) and the swing of every ladder node; the testmode bench prints the oscillation amplitude (0.24 V
-peak differential at tt).
+the operating point (tails 96, 99 and 84 mV at tt, ss and ff), the largest share of one
+common-mode loop's load current taken from the other loop on a shared node (0.9, 1.0 and 1.1 %),
+and the noise breakdown (the IF amplifier is 11.5 nV/rtHz of the 16.8 at tt, and its R1, followers
+and mirror outputs are the five largest single devices). The im3 bench prints each
+transconductor's tail current from the quiescent point and its simulated peak-to-tail ratio (at most
+0.43 at tt, 0.44 at ff and 0.53 at ff and -40 C) and the swing of every ladder node; the testmode
+bench prints the oscillation amplitude (0.35 V peak differential at tt).
 
 ## Use
 
