@@ -54,10 +54,11 @@ the cell's excess noise factor eps (its output noise current density over
   follower's bias, goes as 1/Rt.
 
 We use Rt = 10 kOhm, the top of the range that the ladder's noise allows.
-The IF amplifier then needs about 105 uA per follower for the 63 uA peak in
-R1, which keeps it near 0.8 mW, and the nine cells carry 1.49 mA of tail
-current at k = 2.3. At 9 kOhm the same k and the same follower rule put the
-channel at about 4.05 mW, over the 4 mW limit.
+The nine cells then carry 1.49 mA of tail current at k = 2.3 (``make
+prototype``), and the IF amplifier's followers carry 115 uA each and its
+outputs 94 uA through a 0.8 mirror, 0.83 mW in all (``ifa_ac``). The channel
+draws 3.96 mW at tt. At 9 kOhm every one of these currents grows by a ninth,
+which by the same scaling puts the channel near 4.4 mW, over the 4 mW limit.
 
 Cell form and tail ratio
 ------------------------

@@ -146,9 +146,10 @@ Where a run is named, the figure comes from ``signoff run`` on
        measured swing over the prototype tail, so they could not show a
        starved tail (ff looked worst while it had the best IM3).
      - serious
-     - ``etalif.channel.twotone`` reads each cell's tail from the operating
-       point and its peak signal current from the pair currents of the
-       transient.
+     - ``etalif.channel.twotone`` reads each cell's tail at the quiescent
+       point of the transient just before the tones start (the deck powers
+       up from 0 V, so a .op would be unbiased) and its peak signal current
+       from the pair currents after the tones settle.
      - ``im3`` bench at every corner (``tail_N_ua``, ``peak_to_tail_N``).
    * - R9
      - The sense pairs of the common-mode loop steered fully at about
