@@ -153,7 +153,9 @@ oscillation frequency taken from tt (0.853 at tt against 0.841 at ss, 1.4 %),
 and supply and mismatch.
 
 The slice law is edge(code) = edge(7)·((25 + code)/32)^1.154, fitted over codes
-0 to 15 at tt (1.150 at ss).
+0 to 15 at tt (1.150 at ss). ``make calibrate`` measures rho and the exponent
+at tt, 27 C and 1.8 V, and gave 0.853, 1.154 and 2.999 MHz at code 7; the
+ss figures come from the same bench run at ss, 27 C and 1.8 V.
 
 Noise breakdown
 ---------------

@@ -20,8 +20,8 @@ CELL_INPUT_PF = 0.579
 CELL_OUTPUT_PF = 0.763      # with the 0.5 pF compensation capacitor to the load-gate line
 IFA_OUTPUT_PF = 0.25
 TESTOSC_PF = 0.05
-# The channel gave 2.953 MHz at tt and code 7 with the capacitors at 1.000 of their values, so
-# the node capacitance is taken 1.6 % lower to centre code 7 on the edge.
+# The calibration bench gave 2.953 MHz at tt and code 7 with the capacitors at 1.000 of their
+# values, so the node capacitance is taken 1.6 % lower to centre code 7 on the edge.
 CAP_TRIM = 2.953 / 3.0
 MIM_AREA_F = 2e-15          # cap_mim_m3_1, per um^2 of (w + dw)(l + dw)
 MIM_DW_UM = 0.15
