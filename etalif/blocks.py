@@ -13,12 +13,14 @@ import sys
 import tomllib
 from pathlib import Path
 
+from etalif import sim
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "etalif.limits.toml"
 RUNS = ROOT / "build" / "blocks"
 FIGURE = re.compile(r"^\s*([a-z][a-z_0-9]*)\s*=\s*(\S+)\s*$", re.M)
-FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b(?!\s*=)|error:|failed|Timestep too small|no such|"
-                     r"Unable to open|simulation\(s\) aborted|interrupted due to error", re.M)
+# the channel benches' fatal lines, and a failed measure, which a block deck never expects
+FAILURE = re.compile(sim.FATAL.pattern + r"|failed|no such|Unable to open", re.M)
 
 
 class BlockError(RuntimeError):

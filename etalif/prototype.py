@@ -27,7 +27,6 @@ MIM_AREA_F = 2e-15          # cap_mim_m3_1, per um^2 of (w + dw)(l + dw)
 MIM_DW_UM = 0.15
 UNITS_CODE7 = 32
 UNITS_CORE = 25
-EDGE_EXPONENT = 1.1
 
 
 def elements():
@@ -61,11 +60,10 @@ def mim_side(capacitance):
     return math.sqrt(half / MIM_AREA_F) - MIM_DW_UM
 
 
-def drawn_sides(values=None, cx=None):
+def drawn_sides(result=None):
     """MIM sides (um) of C1, C3, C5 and the two C_X, the cells' own capacitance taken out."""
-    result = design() if values is None else None
-    values = values or result["values"]
-    cx = cx or result["cx"]
+    result = result or design()
+    values, cx = result["values"], result["cx"]
     own = node_parasitics()
     return {
         "c1side": mim_side(CAP_TRIM * values["C1"] - own["C1"]),
@@ -147,8 +145,8 @@ def design(points=2001):
         ("L4 gm2 on X4 (to node 5)", gm["L4_gm2"], "x4"),
         ("load termination on node 5", gm["term"], "v5"),
     ]
-    # (cell, Gm, tail per side, input node)
-    tails = [(name, g_cell, TAIL_RATIO * g_cell * two_tone[node], node) for name, g_cell, node in cells]
+    # (cell, Gm, tail per side)
+    tails = [(name, g_cell, TAIL_RATIO * g_cell * two_tone[node]) for name, g_cell, node in cells]
 
     # largest two-tone input near the edge that keeps every node within the swing limit
     edge = node_response([0.95 * EDGE_HZ, 1.05 * EDGE_HZ], values)
@@ -191,7 +189,7 @@ def report(result):
     lines.append("")
     lines.append("%-30s %9s %10s %10s" % ("cell", "Gm uS", "tail uA", "units"))
     total = 0.0
-    for name, g_cell, tail, _ in result["tails"]:
+    for name, g_cell, tail in result["tails"]:
         total += 2 * tail
         lines.append("%-30s %9.1f %10.1f %10d" % (name, g_cell * 1e6, tail * 1e6, UNITS_CODE7))
     lines.append("%-30s %9s %10.1f" % ("total tail current (both sides)", "", total * 1e6))
@@ -199,7 +197,7 @@ def report(result):
     lines.append("largest input near 3 MHz: %.0f mV per tone" % (result["edge_tone"] * 1e3))
     lines.append("")
     lines.append("MIM sides, cells' own capacitance taken out (um, two halves each):")
-    for name, side in drawn_sides(result["values"], result["cx"]).items():
+    for name, side in drawn_sides(result).items():
         lines.append("  %-8s %.2f" % (name, side))
     return "\n".join(lines)
 

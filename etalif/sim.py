@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # ngspice reports most failures only in its log, so these lines void a run
-_FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|"
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|"
                     r"Timestep too small|no such command|Unable to open input file|^Too (few|many) parameters|"
                     r"could not find a valid modelname", re.M)
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
@@ -56,7 +56,7 @@ def run(name, text, minutes=30):
         raise SimulationError("%s: ngspice timed out after %d minutes" % (name, minutes)) from None
     output = done.stdout + done.stderr
     log.write_text(output)
-    fatal = _FATAL.search(output)
+    fatal = FATAL.search(output)
     if done.returncode != 0 or fatal:
         reason = fatal.group(0).strip() if fatal else "exit code %d" % done.returncode
         raise SimulationError("%s: ngspice failed (%s); see %s" % (name, reason, log))

@@ -87,7 +87,7 @@ def test_cells_meet_the_prototype_at_typical(design):
     if not (ROOT / "build" / "netlist" / "etalif_gm.spice").exists():
         pytest.fail("no netlist of etalif_gm: run make netlists first")
     figures = blocks.run(CELLS_DECK, "tt")
-    targets = {name: (gm, tail) for name, gm, tail, _ in design["tails"]}
+    targets = {name: (gm, tail) for name, gm, tail in design["tails"]}
     for name, _, _, deck_name in CELLS:
         gm, tail = targets[name]
         assert figures[deck_name + "_gm_us"] == pytest.approx(gm * 1e6, rel=0.015), deck_name
