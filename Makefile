@@ -9,7 +9,7 @@ CELLS    := etalif_bias etalif_ifa etalif_gm etalif_testosc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAIN_BENCHES := function trim im3 testmode
 
-.PHONY: all deps netlists rtl benches blocks test pytest signoff prototype calibrate clean
+.PHONY: all deps netlists rtl benches blocks test pytest signoff prototype calibrate crossed clean
 all: deps netlists rtl benches
 
 # Python packages the benches and tests import
@@ -54,6 +54,13 @@ prototype:
 # Trim constants of etalif.trim (rho and the slice exponent), taken at tt
 calibrate: netlists
 	$(SIGNOFF) sim benches/calibrate.toml calibrate --corner tt --out build/calibrate
+
+# Channel benches at the two corners that cross the passives against the transistors
+CROSSED_CORNERS := ss_rclow ff_rchigh
+crossed: netlists rtl
+	@status=0; for corner in $(CROSSED_CORNERS); do for bench in trim im3; do \
+		$(SIGNOFF) sim benches/crossed.toml $$bench --corner $$corner --out build/crossed/$${bench}_$$corner || status=1; \
+	done; done; exit $$status
 
 pytest: deps netlists rtl
 	$(PYTHON) -m pytest -q

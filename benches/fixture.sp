@@ -8,7 +8,7 @@
 .param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)'
 
 * SUPPLY
-vsupply vdd 0 dc {dc_on*vdd} pwl(0 0 {ramp} {vdd})
+vsupply vdd 0 dc {dc_on*vdd} pwl(0 {dc_on*vdd} {ramp} {vdd})
 
 * SOURCE
 * A passive mixer: a floating EMF behind 2 x 200 ohm, whose common mode the channel sets.
@@ -23,12 +23,13 @@ cloadn outn 0 0.3p
 
 * PINS
 * Static pins follow the supply ramp, as a logic driver on the same supply would.
-* With dc_on=1 the dc values serve the operating points of .ac and .noise; a transient
-* starts from 0 V and ramps.
-vtrim0 t0s 0 dc {dc_on*bit0*vdd} pwl(0 0 {ramp} {bit0*vdd})
-vtrim1 t1s 0 dc {dc_on*bit1*vdd} pwl(0 0 {ramp} {bit1*vdd})
-vtrim2 t2s 0 dc {dc_on*bit2*vdd} pwl(0 0 {ramp} {bit2*vdd})
-vtrim3 t3s 0 dc {dc_on*bit3*vdd} pwl(0 0 {ramp} {bit3*vdd})
+* With dc_on=1 the supply and pins hold their levels from the start, for the operating points
+* of .ac and .noise and for a transient that starts settled; with dc_on=0 a transient starts
+* from 0 V and ramps.
+vtrim0 t0s 0 dc {dc_on*bit0*vdd} pwl(0 {dc_on*bit0*vdd} {ramp} {bit0*vdd})
+vtrim1 t1s 0 dc {dc_on*bit1*vdd} pwl(0 {dc_on*bit1*vdd} {ramp} {bit1*vdd})
+vtrim2 t2s 0 dc {dc_on*bit2*vdd} pwl(0 {dc_on*bit2*vdd} {ramp} {bit2*vdd})
+vtrim3 t3s 0 dc {dc_on*bit3*vdd} pwl(0 {dc_on*bit3*vdd} {ramp} {bit3*vdd})
 rtrim0 t0s t0 1k
 rtrim1 t1s t1 1k
 rtrim2 t2s t2 1k

@@ -4,10 +4,10 @@ from etalif import channel, measure, trim
 
 
 def main():
-    count, done, overflow, t, v = channel.testmode("testmode", at_production=False)
+    count, done, overflow, fail, t, v = channel.testmode("testmode", at_production=False)
     start, amplitude = channel.start_time(t, v)
-    if not done or overflow:
-        raise trim.TrimError("count %d with done=%d overflow=%d" % (count, done, overflow))
+    if not done or overflow or fail:
+        raise trim.TrimError("count %d with done=%d overflow=%d fail=%d" % (count, done, overflow, fail))
     predicted = trim.predict_edge(count)
     freq, h = channel.ac("testmode_ac", [7], at_production=False)[7]
     edge = measure.edge_hz(freq, h)

@@ -4,8 +4,8 @@ from etalif import channel, trim
 
 
 def main():
-    count, done, overflow, t, v = channel.testmode("trim_testmode", at_production=True)
-    code = trim.pick_code(count, done=done, overflow=overflow)
+    count, done, overflow, fail, t, v = channel.testmode("trim_testmode", at_production=True)
+    code = trim.pick_code(count, done=done, overflow=overflow, fail=fail)
 
     codes = [code] + [7] * (code != 7)
     response, operating_point = channel.ac("trim_ac", codes, at_production=False, operating_point=True)

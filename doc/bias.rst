@@ -326,6 +326,58 @@ The last two columns come from ``--corner ff --temp -40 --vdd 1.7`` and
 ``--corner ss --temp 85``, the cold and low-resistor case and the hot and slow
 case.
 
+The start-up rows of the sign-off run (``bias_startup_fast`` and
+``bias_startup_slow``, at most 10 us) come from ``benches/startup.sp``. It
+ramps two copies of the bias, each loading ``vbn`` with 375 unit mirrors
+(1500/4 um) whose drain current is read at the supply, and 1 pF on ``vcm``.
+A third copy with the same load sits on a steady supply and gives the
+expected current. That copy also has the zero-current operating point, so
+``.nodeset`` seeds its Newton iteration at the live state. The nodesets only
+pick the solution, and the start-up devices are off in it. Its load current
+at the start of the transient is the reference, and a unit current below
+2 uA there fails the run.
+
+Each figure runs from the supply reaching 90 % to the last instant at which
+the ramped copy's load current is still below 90 % of the reference. The
+last crossing of that level must exist, so a bias that never gets there
+fails its run instead of reading a small time. The fast ramp is read in a
+50 us transient with steps of at most 20 ns, and the slow ramp in a 1.05 ms
+one. With the slow ramp the bias is up before the supply reaches 90 %, so
+its figure is 0, and the signed time of the last crossing is printed beside
+it as ``slow_reach_us``. One corner takes 10 to 14 s of CPU with
+``signoff sim``.
+
+.. list-table:: Start-up rows, ``signoff sim signoff/etalif.toml startup --corner C``
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - startup.fast_ramp_us
+     - 4.15
+     - 4.75
+     - 3.53
+   * - startup.slow_ramp_us
+     - 0
+     - 0
+     - 0
+   * - slow_reach_us, last crossing from the supply at 90 %
+     - -111.1
+     - -44.1
+     - -161.5
+   * - expected load current (mA)
+     - 2.097
+     - 1.798
+     - 2.556
+
+The planted fault ``bias_startup_open`` removes the wire from the drain of
+MS3 to ``nb``, so the constant-gm core has no start-up. With it the fast
+copy's load current stays at 34 to 43 % of the reference at 50 us at all
+three corners, the last-crossing measure finds nothing and the run fails,
+which fails both rows. The slow copy stays below 2 % of the reference at tt
+and ss, and at ff it comes up 43 us after the supply reaches 90 %.
+
 .. list-table:: Power
    :header-rows: 1
 

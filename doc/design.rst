@@ -148,7 +148,7 @@ Edge after trim
 
 The edge window is 3.0 MHz +-8 %. Its terms are the trim step (about
 +-2.2 % between codes), temperature at a held code (up to 3.8 %), the count
-(+-0.5 % for one count in about 220), the ratio rho of the edge to the
+(+-0.9 % for one count in about 110), the ratio rho of the edge to the
 oscillation frequency taken from tt (0.853 at tt against 0.841 at ss, 1.4 %),
 and supply and mismatch.
 

@@ -8,9 +8,9 @@ reported only faults they could show. A second reading of the architecture and t
 specification added cases R1 to R5, again without simulation. After the first
 cut, its netlists, benches and notes were read the same way (cases R6 to R12),
 and the second revision of the architecture was reviewed by a reviewer who
-had no part in it (cases DR11 to DR15). R6, R8, R12 and DR15 belong to the
-corners and counter work and are not in the table yet. The table keeps each
-fault, how serious it was, the fix, and the test or run that covers it.
+had no part in it (cases DR11 to DR15). The table keeps each fault, how
+serious it was, the fix, and the test or run that covers it. The crossed
+corners that the ranges allow are in ``doc/crossed_corners.rst``.
 Where a run is named, the figure comes from ``signoff run`` on
 ``signoff/etalif.toml`` unless the row says otherwise.
 
@@ -79,8 +79,8 @@ Where a run is named, the figure comes from ``signoff run`` on
        wrapped and read as a slow part.
      - serious
      - The counter saturates at 511 and sets ``overflow``; ``etalif.trim``
-       refuses a count without ``done``, with ``overflow``, or outside 150 to
-       330.
+       refuses a count without ``done``, with ``overflow`` or ``fail``, or
+       outside 75 to 165 (the range of the 256-cycle window).
      - ``tests/test_trim.py``; the counter testbench runs with no oscillation
        and with ``test`` dropped mid-window.
    * - DR9
@@ -141,16 +141,45 @@ Where a run is named, the figure comes from ``signoff run`` on
        fast common-mode path whose differential share (0.25 pF) the ladder's
        capacitors absorb. The loop on node 5 shows 69 to 74 deg.
      - ``stability`` bench at every corner (``gm_cmfb_stability`` row).
+   * - R6
+     - ``benches/startup.sp`` took 90 % of whatever current was finally
+       reached as its target and clamped a negative time to 0, so a bias
+       stuck near zero passed (the slow ramp read 0 us).
+     - serious
+     - A third bias copy on a steady supply, seeded into its live state by
+       .nodeset, gives the expected load current, and the target is 90 % of
+       it. The figure runs from the supply reaching 90 % to the last instant
+       the current is still short of the target, and the last crossing must
+       exist, so a bias that never gets there voids the run. The planted
+       fault ``bias_startup_open`` (the start-up pull-down's drain left
+       open) stalls the fast copy at 34 to 43 % of the target, where the old
+       bench passed it at 9.0 to 10.0 us.
+     - ``startup`` bench at every corner (4.15, 4.75 and 3.53 us at tt, ss
+       and ff); the ``bias_startup_open`` fault.
    * - R7
      - The im3 bench's peak-to-tail figures were the prototype Gm times the
        measured swing over the prototype tail, so they could not show a
        starved tail (ff looked worst while it had the best IM3).
      - serious
-     - ``etalif.channel.twotone`` reads each cell's tail at the quiescent
-       point of the transient just before the tones start (the deck powers
-       up from 0 V, so a .op would be unbiased) and its peak signal current
-       from the pair currents after the tones settle.
+     - ``etalif.channel.twotone`` reads each cell's tail in the transient
+       just before the tones start and its peak signal current from the pair
+       currents after the tones settle.
      - ``im3`` bench at every corner (``tail_N_ua``, ``peak_to_tail_N``).
+   * - R8
+     - The loops were shown only on isolated copies, each with a bias of its
+       own. In the channel ten loops share one ``vbn`` line and one ``vcm``
+       line, and node 1 carries the IF amplifier's loop and a gyrator cell's
+       loop, which can disagree by 11 to 21 mV.
+     - serious
+     - The ``stability`` bench breaks every loop where it closes in the
+       whole channel, with one bias block. On each shared node the two
+       loops are broken together, the IF amplifier's common-mode loop with
+       L2's gm2a on node 1. It prints the load-current split of both cells
+       on every shared node (at most 1.3 % of a tail). See
+       ``doc/loops.rst``.
+     - ``stability`` bench at every corner: at least 83.9 deg on the
+       transconductor loops, 75.1 deg on the buffer loop and 116.8 deg on
+       node 1.
    * - R9
      - The sense pairs of the common-mode loop steered fully at about
        +-0.1 V while the IM3 test puts +-0.15 to +-0.23 V per side on the
@@ -179,6 +208,20 @@ Where a run is named, the figure comes from ``signoff run`` on
        range. Block decks instantiate the bias block and take its vcm.
      - ``benches/blocks/bias_levels.sp`` at tt, ss and ff; every kept block
        deck checks the bias block's reference current.
+   * - R12
+     - The counter waited a fixed 384 cycles and sampled ``osc`` on the
+       reference clock, so every test-mode run lasted 67 us and an
+       oscillation above 8.18 MHz counted into the accepted range.
+     - serious
+     - An oscillation-valid detector opens a 256-cycle window after 32
+       consecutive edges, and ``done`` with ``fail`` ends a run whose window
+       has not opened 40 us after ``test``. ``osc`` is counted on both of its
+       own edges and the sum is taken back after a 40-cycle drain. The trim
+       procedure refuses ``fail``. The test-mode run starts from the settled
+       operating point and stops at ``done``, about 23 us after ``test`` at
+       tt.
+     - ``counter_rtl`` bench (12 MHz counts 375, 20 MHz overflows); the
+       ``testmode`` and ``trim`` benches at every corner.
    * - DR11
      - At Rt = 10 kohm the cells' peak currents add to 323 uA per side, so
        k = 2.4 needs 1.55 mA and the channel reaches 4.05 mW.
@@ -218,3 +261,12 @@ Where a run is named, the figure comes from ``signoff run`` on
        that holds k and put the rest of the edge drift in the trim budget.
      - ``benches/blocks/gm_gain.sp`` at tt, ss and ff; the ``edge`` row at ss
        and the ``edge_hot_low_supply`` row at 1.7 V and 85 C.
+   * - DR15
+     - With a 20 us time-out from ``test``, a part that starts in 9 us at
+       2.7 MHz needs 11.8 us more for 32 edges and was rejected, so ss got no
+       trim word.
+     - serious
+     - The time-out is 40 us.
+     - ``counter_rtl`` bench: ``osc`` starting 10 us after ``test`` at
+       2.7 MHz ends with ``done``, no ``fail`` and a count of 85 (84.5
+       expected), 34.4 us after ``test``.

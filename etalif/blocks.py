@@ -18,6 +18,7 @@ from etalif import sim
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "etalif.limits.toml"
 RUNS = ROOT / "build" / "blocks"
+PASSIVES = ("low", "typical", "high")
 FIGURE = re.compile(r"^\s*([a-z][a-z_0-9]*)\s*=\s*(\S+)\s*$", re.M)
 # the channel benches' fatal lines, and a failed measure, which a block deck never expects
 FAILURE = re.compile(sim.FATAL.pattern + r"|failed|no such|Unable to open", re.M)
@@ -69,24 +70,33 @@ def model_cards(corner):
     return cards
 
 
-def corner_header(corner, temp=None, vdd=None):
+def corner_header(corner, temp=None, vdd=None, passives=None):
+    """The models, temperature and supply of a corner. passives (low, typical or high) puts the
+    resistors and capacitors together at that corner in place of the corner's own."""
+    if passives is not None:
+        if passives not in PASSIVES:
+            raise BlockError("passives must be one of %s, not %s" % (", ".join(PASSIVES), passives))
+        corner = dict(corner, res=passives, cap=passives)
     temp = corner["temp"] if temp is None else temp
     vdd = corner["vdd"] if vdd is None else vdd
     return "\n".join(model_cards(corner) + [".option seed=1", ".temp %g" % temp, ".param vdd=%g" % vdd]) + "\n"
 
 
-def run(deck, corner_name, temp=None, vdd=None, runs=RUNS):
+def run(deck, corner_name, temp=None, vdd=None, runs=RUNS, passives=None):
     """Run a block deck at a corner. Returns its printed figures; an ngspice failure raises."""
     deck = Path(deck).resolve()
     corner = corners()[corner_name]
     tag = corner_name
+    header = corner_header(corner, temp, vdd, passives)
+    if passives is not None:
+        tag += "_rc%s" % passives
     if temp is not None:
         tag += "_t%g" % temp
     if vdd is not None:
         tag += "_v%g" % vdd
     folder = Path(runs) / ("%s_%s" % (deck.stem, tag))
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "corner.spice").write_text(corner_header(corner, temp, vdd))
+    (folder / "corner.spice").write_text(header)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
                                        "setcs sourcepath = ( $sourcepath '%s' )\n" % ROOT)
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
@@ -114,13 +124,14 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="corner name; all corners of the limits if left out")
     parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's")
     parser.add_argument("--vdd", type=float, help="supply in V in place of the corner's")
+    parser.add_argument("--passives", choices=PASSIVES, help="resistor and capacitor corner in place of the corner's")
     arguments = parser.parse_args(argv)
     names = arguments.corner or list(corners())
     failed = 0
     for deck in arguments.decks:
         for name in names:
             try:
-                figures = run(deck, name, arguments.temp, arguments.vdd)
+                figures = run(deck, name, arguments.temp, arguments.vdd, passives=arguments.passives)
             except BlockError as error:
                 print("FAILED %s" % error)
                 failed += 1

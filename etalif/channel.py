@@ -7,49 +7,62 @@ import numpy as np
 
 from etalif import measure, sim, trim
 
-REFERENCE_HZ = 16.368e6
-TEST_RISE = 10e-6
-# wait and window of the counter, plus margin for the synchronisers
-TEST_RUN = TEST_RISE + (384 + 512 + 16) / REFERENCE_HZ + 1e-6
+REFERENCE_HZ = trim.CLOCK_HZ
+WINDOW_CYCLES = trim.WINDOW_CYCLES
+DRAIN_CYCLES = 40
+# The test-mode run starts from the channel's settled operating point, as a tester raises test
+# on a part that has been powered for a while.
+TEST_RISE = 1e-6
+# latest done: the window opens on the last cycle of the 40 us time-out, then window and drain
+TEST_RUN = TEST_RISE + (655 + WINDOW_CYCLES + DRAIN_CYCLES + 8) / REFERENCE_HZ + 1e-6
+DONE_LEVEL = 1.6
 AC_SWEEP = "ac dec 60 100k 20meg"
 
 
 # TEST MODE
 def testmode(name, at_production, code=7):
-    """Test-mode transient with the counter in d_cosim.
+    """Test-mode transient with the counter in d_cosim, stopped once done is set.
 
-    Returns (count, done, overflow, t, v) with v the differential node 5.
+    Returns (count, done, overflow, fail, t, v) with v the differential node 5.
     """
     body = f"""
-.param code={code} test_on=1 test_rise={TEST_RISE} test_fall=1
+.param code={code} dc_on=1 test_on=1 test_rise={TEST_RISE} test_fall=1
 .include "{sim.ROOT / 'spice' / 'etalif_counter_cosim.sp'}"
 * Reference clock with 2 ns edges through 50 ohm. Slower edges made ngspice reject steps
 * that d_cosim had already passed to Icarus ("time reversal").
 vclock clks 0 pulse(0 {{vdd}} 0.5u 2n 2n {0.5 / REFERENCE_HZ - 2e-9} {1 / REFERENCE_HZ})
 rclock clks clk 50
-vreset rsts 0 pwl(0 0 1u 0 1.002u {{vdd}})
+vreset rsts 0 pwl(0 0 0.4u 0 0.402u {{vdd}})
 rreset rsts rst_n 1k
-xcounter vdd 0 clk rst_n tst osc count0 count1 count2 count3 count4 count5 count6 count7 count8 done overflow etalif_counter_cosim
+xcounter vdd 0 clk rst_n tst osc count0 count1 count2 count3 count4 count5 count6 count7 count8 done overflow fail
++ etalif_counter_cosim
 .options method=gear
 .control
+* With an XSPICE device in the circuit ngspice tightens trtol from 7 to 1 for every device. The
+* counter's bridges need no tighter step than the analog default, and the clock's edges are
+* breakpoints anyway, so the default is restored; the run then takes 60 % of the time.
+set xtrtol=7
 save v(outp) v(outn) {{SAVES}}
+stop when v(done) > {DONE_LEVEL}
 tran 2n {TEST_RUN:.4g} 0 10n
+let last = length(time) - 1
 {{READS}}
+* The run stops at done, and linearize would pad the rest of the interval with zeros, so the
+* record keeps the simulator's own time points.
 let vdiff = v(outp) - v(outn)
-linearize vdiff
 wrdata {name}_wave.txt vdiff
 .endc
 """
-    names = ["done", "overflow"] + ["count%d" % bit for bit in range(9)]
-    reads = "\n".join(f"meas tran {n}_level find v({n}) at={TEST_RUN - 20e-9:.6g}" for n in names)
+    names = ["done", "overflow", "fail"] + ["count%d" % bit for bit in range(9)]
+    reads = "\n".join(f"let {n}_level = v({n})[last]\nprint {n}_level" for n in names)
     body = body.replace("{READS}", reads).replace("{SAVES}", " ".join(f"v({n})" for n in names))
     log = sim.run(name, sim.deck("* ETALIF test mode", body, at_production), minutes=60)
     names = [n + "_level" for n in names]
     levels = _printed(log, names)
     bits = [_logic(levels[n], n) for n in names]
-    count = sum(bit << index for index, bit in enumerate(bits[2:]))
+    count = sum(bit << index for index, bit in enumerate(bits[3:]))
     wave = measure.read_table(sim.corner()["folder"] / (name + "_wave.txt"), 2, min_rows=1000)
-    return count, bool(bits[0]), bool(bits[1]), wave[:, 0], wave[:, 1]
+    return count, bool(bits[0]), bool(bits[1]), bool(bits[2]), wave[:, 0], wave[:, 1]
 
 
 def _printed(log, names):
@@ -98,9 +111,9 @@ def start_time(t, v, rise=TEST_RISE, settle_span=5e-6):
     return times[above[0]] - rise, settled
 
 
-def oscillation_hz(t, v, start):
-    """Mean frequency from the zero crossings of v after start."""
-    keep = t >= start
+def oscillation_hz(t, v, start, stop=None):
+    """Mean frequency from the zero crossings of v between start and stop (the record's end)."""
+    keep = (t >= start) & (t <= (t[-1] if stop is None else stop))
     t, v = t[keep], v[keep] - np.mean(v[keep])
     cross = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
     if cross.size < 10:
@@ -258,13 +271,13 @@ NODES = {
 }
 
 
-def twotone(name, code, emf, f1=1.9e6, f2=2.1e6, start=25e-6, stop=35e-6, tone_start=10e-6):
+def twotone(name, code, emf, f1=1.9e6, f2=2.1e6, start=6e-6, stop=16e-6, tone_start=1e-6):
     """IM3 at the output, the peak differential swing of each ladder node after start, and each
     cell's tail and peak signal current on its p side.
 
-    The tails are read at the quiescent point just before the tones start (the deck powers up
-    from 0 V, so its .op would be unbiased); the peak is the largest excursion of the summed
-    pair current of all slices from its mean after start. Returns
+    The run starts from the settled operating point; the tails are read just before the tones
+    start, and the peak is the largest excursion of the summed pair current of all slices from
+    its mean after start. Returns
     (dBc, tone amplitudes, product amplitudes, {node: peak V}, {cell: (tail A, peak A)}).
     """
     lets = "\n".join(f"let {node} = v({p}) - v({n})" for node, (p, n) in NODES.items())
@@ -276,7 +289,7 @@ def twotone(name, code, emf, f1=1.9e6, f2=2.1e6, start=25e-6, stop=35e-6, tone_s
                       for index, cell in enumerate(GM_CELLS))
     pair_names = " ".join(f"pair{index}" for index in range(len(GM_CELLS)))
     body = f"""
-.param code={code} emf1={emf} emf2={emf} f1={f1} f2={f2} tone_start={tone_start:.4g}
+.param code={code} dc_on=1 emf1={emf} emf2={emf} f1={f1} f2={f2} tone_start={tone_start:.4g}
 .control
 save {' '.join(f'v({p}) v({n})' for p, n in NODES.values())} {saves}
 tran 2n {stop:.4g} 0 5n

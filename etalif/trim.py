@@ -4,9 +4,10 @@ import numbers
 import sys
 
 CLOCK_HZ = 16.368e6
-WINDOW_SECONDS = 512 / CLOCK_HZ   # 31.28 us
+WINDOW_CYCLES = 256
+WINDOW_SECONDS = WINDOW_CYCLES / CLOCK_HZ   # 15.64 us
 FULL_SCALE = 511
-COUNT_RANGE = (150, 330)
+COUNT_RANGE = (75, 165)
 
 RHO = 0.853             # normal-mode edge over oscillation frequency, code 7, typical corner
 TARGET_HZ = 3.0e6
@@ -46,10 +47,14 @@ def as_flag(name, value):
 
 
 # SLICE LAW
+def count_hz(count):
+    """Oscillation frequency in Hz from a count of both its edges over the window."""
+    return as_count(count) / (2 * WINDOW_SECONDS)
+
+
 def predict_edge(count):
     """Normal-mode -3 dB edge at code 7 in Hz, from a count of both oscillation edges."""
-    oscillation_hz = as_count(count) / (2 * WINDOW_SECONDS)
-    return RHO * oscillation_hz
+    return RHO * count_hz(count)
 
 
 def edge_at(edge7, code):
@@ -66,11 +71,13 @@ def nearest_code(edge7):
     return min(CODES, key=lambda code: abs(edge_at(edge7, code) - TARGET_HZ))
 
 
-def pick_code(count, done=True, overflow=False):
+def pick_code(count, done=True, overflow=False, fail=False):
     """Trim code 0..15 from a finished test-mode measurement."""
     count = as_count(count)
     if not as_flag("done", done):
         raise TrimError("the measurement did not finish (done is low)")
+    if as_flag("fail", fail):
+        raise TrimError("the oscillation never became valid (fail is set)")
     if as_flag("overflow", overflow):
         raise TrimError("the counter overflowed (count %d)" % count)
     low, high = COUNT_RANGE
@@ -85,9 +92,10 @@ def main(argv=None):
     parser.add_argument("count")
     parser.add_argument("--done", default="1")
     parser.add_argument("--overflow", default="0")
+    parser.add_argument("--fail", default="0")
     arguments = parser.parse_args(argv)
     try:
-        code = pick_code(arguments.count, arguments.done, arguments.overflow)
+        code = pick_code(arguments.count, arguments.done, arguments.overflow, arguments.fail)
     except TrimError as error:
         print("trim: %s" % error, file=sys.stderr)
         return 1

@@ -3,12 +3,13 @@
 
 module etalif_counter_cosim (
     input  logic [3:0]  pins_in,    // {clk, rst_n, test, osc}
-    output logic [10:0] pins_out    // {overflow, done, count[8:0]}
+    output logic [11:0] pins_out    // {fail, overflow, done, count[8:0]}
 );
 
     logic [8:0] count;
     logic       done;
     logic       overflow;
+    logic       fail;
 
     etalif_counter counter (
         .clk      (pins_in[3]),
@@ -17,9 +18,10 @@ module etalif_counter_cosim (
         .osc      (pins_in[0]),
         .count    (count),
         .done     (done),
-        .overflow (overflow)
+        .overflow (overflow),
+        .fail     (fail)
     );
 
-    assign pins_out = {overflow, done, count};
+    assign pins_out = {fail, overflow, done, count};
 
 endmodule

@@ -4,7 +4,7 @@
 module etalif_counter_reset_tb;
 
     localparam real CLOCK_MHZ = 16.368;
-    localparam int  CYCLES    = 6000;
+    localparam int  CYCLES    = 40000;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -13,9 +13,12 @@ module etalif_counter_reset_tb;
     logic [8:0] count;
     logic       done;
     logic       overflow;
+    logic       fail;
 
     int unknown_outputs = 0;
     int samples = 0;
+    int done_runs = 0;
+    int fail_runs = 0;
     int seed = 20261;
 
     etalif_counter dut (.*);
@@ -30,20 +33,29 @@ module etalif_counter_reset_tb;
         #1;
         samples++;
         // Icarus returns 1 from $isunknown on any concatenation, so each output is tested alone.
-        if ($isunknown(count) || $isunknown(done) || $isunknown(overflow)) begin
+        if ($isunknown(count) || $isunknown(done) || $isunknown(overflow) || $isunknown(fail)) begin
             unknown_outputs++;
             if (unknown_outputs <= 10) begin
-                $display("unknown output at %0t: count %b done %b overflow %b", $realtime, count, done, overflow);
+                $display("unknown output at %0t: count %b done %b overflow %b fail %b",
+                         $realtime, count, done, overflow, fail);
             end
         end
     end
 
+    always @(posedge done) done_runs++;
+    always @(posedge fail) fail_runs++;
+
     // ASYNCHRONOUS OSCILLATION
+    // Bursts of random half periods, mostly too short to open the window, with pauses up to 2 us and
+    // sometimes one long enough for the timeout
     initial begin
         void'($urandom(seed));
         forever begin
-            #($urandom_range(200, 20));
-            osc = ~osc;
+            repeat ($urandom_range(3, 0) == 0 ? $urandom_range(400, 1) : $urandom_range(30, 1)) begin
+                #($urandom_range(200, 20));
+                osc = ~osc;
+            end
+            #($urandom_range(7, 0) == 0 ? $urandom_range(60000, 0) : $urandom_range(2000, 0));
         end
     end
 
@@ -74,6 +86,8 @@ module etalif_counter_reset_tb;
             end
         end
 
+        $display("done_runs = %0d", done_runs);
+        $display("fail_runs = %0d", fail_runs);
         $display("samples = %0d", samples);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;

@@ -1,4 +1,4 @@
-.subckt etalif_counter_cosim vdd vss clk rst_n test osc count0 count1 count2 count3 count4 count5 count6 count7 count8 done overflow
+.subckt etalif_counter_cosim vdd vss clk rst_n test osc count0 count1 count2 count3 count4 count5 count6 count7 count8 done overflow fail
 * The d_cosim model line holds the absolute path of the compiled wrapper, so make writes it into build/rtl/.
 .include ../build/rtl/etalif_counter_cosim_model.sp
 .model counter_in adc_bridge (in_low=0.9 in_high=0.9)
@@ -10,10 +10,10 @@ ain [clk rst_n test osc] [clk_d rst_n_d test_d osc_d] counter_in
 * COUNTER
 * d_cosim maps the first node onto the most significant bit of each vector
 acounter [clk_d rst_n_d test_d osc_d]
-+ [overflow_d done_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d]
++ [fail_d overflow_d done_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d]
 + etalif_counter_cosim_vvp
 
 * DRIVE OUTPUTS
-aout [overflow_d done_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d]
-+ [overflow done count8 count7 count6 count5 count4 count3 count2 count1 count0] counter_out
+aout [fail_d overflow_d done_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d]
++ [fail overflow done count8 count7 count6 count5 count4 count3 count2 count1 count0] counter_out
 .ends etalif_counter_cosim

@@ -16,14 +16,14 @@ def growing_tone(amplitude=0.25, tau=1.5e-6, freq=3.4e6, rise=10e-6, stop=60e-6,
 def test_start_time_known_answer():
     # 90 % of a first-order envelope is reached after tau*ln(10)
     t, v = growing_tone(tau=1.5e-6)
-    start, settled = channel.start_time(t, v)
+    start, settled = channel.start_time(t, v, rise=10e-6)
     assert settled == pytest.approx(0.25, rel=0.01)
     assert start == pytest.approx(1.5e-6 * math.log(10), abs=0.25e-6)
 
 
 def test_start_time_tracks_a_factor_of_two():
     t, v = growing_tone(tau=3.0e-6)
-    start, _ = channel.start_time(t, v)
+    start, _ = channel.start_time(t, v, rise=10e-6)
     assert start == pytest.approx(3.0e-6 * math.log(10), abs=0.25e-6)
 
 
@@ -36,13 +36,13 @@ def test_start_time_counts_from_test_rising():
 def test_no_oscillation_fails():
     t, v = growing_tone(amplitude=0.001)
     with pytest.raises(measure.MeasureError):
-        channel.start_time(t, v)
+        channel.start_time(t, v, rise=10e-6)
 
 
 def test_short_record_fails():
     t, v = growing_tone(stop=20e-6)
     with pytest.raises(measure.MeasureError):
-        channel.start_time(t, v)
+        channel.start_time(t, v, rise=10e-6)
 
 
 # OSCILLATION FREQUENCY

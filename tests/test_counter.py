@@ -7,9 +7,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 COUNTER = ROOT / "rtl" / "etalif_counter.sv"
+DECK = ROOT / "tests" / "cases" / "counter_cosim.sp"
 CLOCK_HZ = 16.368e6
-WINDOW_CYCLES = 512
-DONE_CYCLES = 2 + 384 + 512
+WINDOW_CYCLES = 256
+DRAIN_CYCLES = 40
+TIMEOUT_CYCLES = 655
 
 
 def figure(text, name):
@@ -35,14 +37,19 @@ def simulate(tmp_path, top, bench):
 def test_self_checking_bench(tmp_path):
     log = simulate(tmp_path, "etalif_counter_tb", "etalif_counter_tb.sv")
     assert figure(log, "failures") == 0, log
-    assert "8.184 MHz  count 511  overflow 1" in log
-    assert "0.000 MHz  count   0  overflow 0" in log
+    assert re.search(r"^start at 10 us \(DR15\) +2\.700 MHz  count  8[45]  overflow 0  fail 0 ", log, re.M), log
+    assert re.search(r"^running +12\.000 MHz  count 37[456]  overflow 0  fail 0 ", log, re.M), log
+    assert re.search(r"^running +20\.000 MHz  count 511  overflow 1  fail 0 ", log, re.M), log
+    assert re.search(r"^no oscillation +count   0  overflow 0  fail 1  done 1 ", log, re.M), log
+    assert "test dropped mid-window: done seen in 0 cycles" in log
 
 
 def test_reset_has_no_unknown_output(tmp_path):
     log = simulate(tmp_path, "etalif_counter_reset_tb", "etalif_counter_reset_tb.sv")
     assert figure(log, "samples") > 10000, log
     assert figure(log, "unknown_outputs") == 0, log
+    # the random osc and test must reach both ends of a run
+    assert figure(log, "done_runs") > figure(log, "fail_runs") > 0, log
 
 
 def test_synthesis_has_no_latch():
@@ -53,25 +60,53 @@ def test_synthesis_has_no_latch():
 
 
 # D_COSIM IN NGSPICE
-# The model line with the compiled wrapper's absolute path comes from make.
-def test_cosim_deck_counts_3_5_mhz(tmp_path):
+# The model line with the compiled wrapper's absolute path comes from make. The deck's include is made
+# absolute so that a changed copy can run from tmp_path.
+def run_deck(tmp_path, edits=()):
     subprocess.run(["make", "build/rtl/etalif_counter_cosim_model.sp"], check=True, cwd=ROOT, timeout=120)
     shutil.copy(ROOT / ".spiceinit", tmp_path / ".spiceinit")
-    run = subprocess.run(
-        ["ngspice", "-b", str(ROOT / "tests" / "cases" / "counter_cosim.sp")],
-        capture_output=True,
-        text=True,
-        cwd=tmp_path,
-        timeout=600,
-    )
+    text = DECK.read_text()
+    edits = [("../../spice/etalif_counter_cosim.sp", str(ROOT / "spice" / "etalif_counter_cosim.sp")), *edits]
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new)
+    deck = tmp_path / DECK.name
+    deck.write_text(text)
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=600)
     log = run.stdout + run.stderr
     assert run.returncode == 0, log
     assert "Unable to open input file" not in log, log
     assert "mismatched XSPICE/co-simulator" not in log, log
+    return log
 
+
+def test_cosim_deck_counts_3_5_mhz(tmp_path):
+    log = run_deck(tmp_path)
     expected = 2 * 3.5e6 * WINDOW_CYCLES / CLOCK_HZ
     assert figure(log, "done") == 1
     assert figure(log, "overflow") == 0
+    assert figure(log, "fail") == 0
     assert abs(figure(log, "count") - expected) <= 1
-    done_at = 1e-6 + DONE_CYCLES / CLOCK_HZ
-    assert figure(log, "done_at") == pytest.approx(done_at, abs=2 / CLOCK_HZ)
+
+    # osc rises first at 7 us, and the window opens 2 to 3 cycles after the 16th period that follows
+    opened = 7e-6 + 16 / 3.5e6 + 2.5 / CLOCK_HZ
+    done_at = opened + (WINDOW_CYCLES + DRAIN_CYCLES) / CLOCK_HZ
+    assert figure(log, "done_at") == pytest.approx(done_at, abs=1 / CLOCK_HZ)
+
+
+def test_cosim_deck_fails_without_oscillation(tmp_path):
+    log = run_deck(
+        tmp_path,
+        [
+            ("vosc osc_src 0 pulse(0 1.8 7u 1n 1n 141.857n 285.714n)", "vosc osc_src 0 0"),
+            (".tran 2n 32u", ".tran 2n 45u"),
+        ],
+    )
+    assert figure(log, "done") == 1
+    assert figure(log, "fail") == 1
+    assert figure(log, "overflow") == 0
+    assert figure(log, "count") == 0
+
+    # test crosses the input threshold at 1 us, and the synchroniser takes one to two cycles
+    done_at = 1e-6 + (TIMEOUT_CYCLES + 1.5) / CLOCK_HZ
+    assert figure(log, "done_at") == pytest.approx(done_at, abs=1 / CLOCK_HZ)

@@ -7,7 +7,6 @@ from etalif import blocks, prototype
 
 ROOT = Path(__file__).resolve().parent.parent
 LADDER = ROOT / "spice" / "etalif_ladder.sp"
-STABILITY = ROOT / "benches" / "stability.sp"
 CELLS_DECK = ROOT / "benches" / "blocks" / "gm_cells.sp"
 
 # prototype cell, ladder instance and its parameter suffix, block-deck instance
@@ -72,14 +71,6 @@ def test_block_deck_sizes_the_ladder_cells(ladder):
         parameters = deck["x" + deck_name]
         expected = (parameters["wtail"], parameters["lres"])
         assert sizes_in_ladder(ladder, instance, suffix) == pytest.approx(expected), deck_name
-
-
-def test_stability_bench_uses_the_ladder_values(ladder):
-    bench = instances(STABILITY)
-    assert bench["xc5a"]["w"] == ladder["xc5a"]["w"]
-    assert bench["xc1a"]["w"] == ladder["xc1a"]["w"]
-    assert (bench["xgmx"]["wtail"], bench["xgmx"]["lres"]) == sizes_in_ladder(ladder, "xl4", "x")
-    assert (bench["xgmt"]["wtail"], bench["xgmt"]["lres"]) == sizes_in_ladder(ladder, "xterm", "")
 
 
 def test_cells_meet_the_prototype_at_typical(design):

@@ -71,14 +71,9 @@ meas tran fast_bias when fast_error=0.1 cross=last
 meas tran slow_bias when slow_error=0.1 cross=last
 meas tran fast_final_error find fast_error at=50u
 meas tran slow_final_error find slow_error at=1.05m
+* A bias that is up before its supply reaches 90 % reads a negative time.
 let fast_ramp_us = (fast_bias - fast_supply)*1e6
 let slow_ramp_us = (slow_bias - slow_supply)*1e6
-if fast_ramp_us < 0
-  let fast_ramp_us = 0
-end
-if slow_ramp_us < 0
-  let slow_ramp_us = 0
-end
 let fast_error_pct = 100*fast_final_error
 let slow_error_pct = 100*slow_final_error
 echo startup_fast_us = $&fast_ramp_us

@@ -14,5 +14,6 @@ Cause
 Fix
   Every copy has a bias block of its own. The same run then gave 72, 76 and
   58 deg at tt. The common-mode lines of the channel are shared by all ten
-  loops, so their decoupling stays on the list of things to check at the
-  corners.
+  loops, so the bench was later replaced by one that breaks each loop inside
+  the whole channel with its one bias block, driving one break at a time
+  with every other source at zero (``doc/loops.rst``).

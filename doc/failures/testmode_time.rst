@@ -14,8 +14,17 @@ Cause
   bench 40.
 
 Fix
-  The test-mode transient gets 60 minutes and the ``trim`` and ``testmode``
-  benches 75, and the transient saves only the output and counter nodes. The
-  run time itself is not fixed: the counter's fixed 384-cycle wait and its
-  512-cycle window set the transient's length, and the clock's 2 ns edges its
-  step, so a whole sign-off run now takes over an hour on eight cores.
+  The counter now opens its window once the oscillation is valid and
+  counts for 256 cycles (``doc/counter.rst``). The transient starts from the
+  settled operating point with ``test`` rising at 1 us, and it stops when
+  ``done`` rises, about 23 us after ``test`` at tt against 67 us before.
+
+  Two simulator settings take most of the rest. With an XSPICE device in the
+  circuit ngspice lowers trtol from 7 to 1 for the whole circuit, and the
+  deck sets it back with ``set xtrtol=7``. The KLU solver (``options = "klu"``
+  in the configuration) takes another fifth off. Run alone at tt, the same
+  23 us transient took 462 s with trtol 1, 343 s with trtol 7 and 266 s with
+  KLU as well, and the count moved by one (111 against 110). About two thirds
+  of the remaining time points come from the reference clock's 2 ns edges,
+  which are breakpoints: without the counter and its clock, and without KLU,
+  the run took 136 s and 4623 time points against 343 s and 11964.

@@ -1,4 +1,4 @@
-counter through d_cosim, 3.5 MHz on osc
+counter through d_cosim, 3.5 MHz on osc from 6 us after test
 .include ../../spice/etalif_counter_cosim.sp
 
 * SUPPLY AND CONTROLS
@@ -12,17 +12,17 @@ ctest test 0 50f
 
 * REFERENCE CLOCK AND OSCILLATION
 vclk clk_src 0 pulse(0 1.8 0 1n 1n 29.547n 61.095n)
-vosc osc_src 0 pulse(0 1.8 13n 1n 1n 141.857n 285.714n)
+vosc osc_src 0 pulse(0 1.8 7u 1n 1n 141.857n 285.714n)
 rclk clk_src clk 1k
 rosc osc_src osc 1k
 cclk clk 0 50f
 cosc osc 0 50f
 
-xcounter vdd 0 clk rst_n test osc count0 count1 count2 count3 count4 count5 count6 count7 count8 done overflow
+xcounter vdd 0 clk rst_n test osc count0 count1 count2 count3 count4 count5 count6 count7 count8 done overflow fail
 + etalif_counter_cosim
 
 .option noinit
-.tran 2n 60u
+.tran 2n 32u
 .control
 run
 meas tran done_at when v(done)=0.9 rise=1
@@ -33,9 +33,11 @@ foreach bit 0 1 2 3 4 5 6 7 8
 end
 let read_done = v(done)[last] gt 0.9
 let read_overflow = v(overflow)[last] gt 0.9
+let read_fail = v(fail)[last] gt 0.9
 echo "count = $&read_count"
 echo "done = $&read_done"
 echo "overflow = $&read_overflow"
+echo "fail = $&read_fail"
 echo "done_at = $&done_at"
 .endc
 .end

@@ -69,7 +69,7 @@ Two commands set up and run everything on a machine with the kit's tools:
 | `make` | installs the Python packages, netlists the cells, compiles the counter and runs the main benches at typical |
 | `make test` | runs pytest, then `signoff run signoff/etalif.toml -j $(nproc)` whole |
 
-`.ci/run` checks the tools, prints `signoff/pending` and calls `make test`.
+`.ci/run` checks the tools, prints `signoff/pending`, calls `make test` and ends with the CPU-minutes and wall time it used.
 
 The project needs `signoff`, the sign-off command installed on the machine. Only its last line,
 `SIGNOFF PASS`, signs the design off; `SIGNOFF OPEN` means that every failure stands in
@@ -78,7 +78,8 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 
 Other targets: `make blocks` runs the block decks in `benches/blocks/` at the corners of the
 limits file; `make prototype` prints the ladder's sized values; `make calibrate` measures the trim
-constants (the edge at every code, rho and the slice exponent) at tt.
+constants (the edge at every code, rho and the slice exponent) at tt; `make crossed` runs the trim
+and IM3 benches at the two corners that cross the passives against the transistors.
 
 ## Pins
 
@@ -91,7 +92,7 @@ constants (the edge at every code, rho and the slice exponent) at tt.
 | test | digital in | test mode: load termination off, -G, kick and squarer on |
 | osc | digital out | squared oscillation, low in normal mode |
 | clk, rst_n | digital in | counter reference (16.368 MHz) and reset |
-| count[8:0], done, overflow | digital out | edges counted, count valid, count saturated |
+| count[8:0], done, overflow, fail | digital out | edges counted, count valid, count saturated, no valid oscillation within 40 us |
 
 ## Files
 
