@@ -154,8 +154,12 @@ and supply and mismatch.
 
 The slice law is edge(code) = edge(7)·((25 + code)/32)^1.154, fitted over codes
 0 to 15 at tt (1.150 at ss). ``make calibrate`` measures rho and the exponent
-at tt, 27 C and 1.8 V, and gave 0.853, 1.154 and 2.999 MHz at code 7; the
-ss figures come from the same bench run at ss, 27 C and 1.8 V.
+at tt, 27 C and 1.8 V, with the counter in the run. On the final cells it gave
+an exponent of 1.154 and 2.999 MHz at code 7, a count of 110, and rho of
+0.853 from the count and 0.847 from the zero crossings over the counter's
+window. The procedure keeps 0.853, because it predicts from the count. The ss
+figures above come from an earlier run of the same bench at ss, 27 C and
+1.8 V, with the settled oscillation in place of the window.
 
 Noise breakdown
 ---------------
@@ -184,13 +188,15 @@ their noise is common mode.
 Results on the schematic
 ------------------------
 
-A sign-off run on a clean clone (``.ci/run``) gave, at tt, ss and ff: the edge
-after trim at 3.00, 3.01 and 2.96 MHz (2.98 to 3.01 MHz in five mismatch
-samples, 2.80 and 2.94 MHz at 1.7 V and 85 C on ss and ff), noise at 16.80,
-15.79 and 17.37 nV/rtHz, IM3 at -43.0, -44.2 and -38.1 dBc, and 3.96 mW at
-tt. IM3 at ff misses its row, and so does ff at 1.7 V and 85 C (-35.3 dBc).
-The README's table has every figure.
+A sign-off run on a clean clone (``.ci/run`` on commit e9590f4) gave, at
+tt, ss and ff: the edge after trim at 3.00, 3.01 and 2.96 MHz (2.98 to
+3.01 MHz in five mismatch samples, 2.80 and 2.94 MHz at 1.7 V and 85 C on ss
+and ff), noise at 16.80, 15.79 and 17.37 nV/rtHz, IM3 at -42.9, -44.2 and
+-38.1 dBc, and 3.96 mW at tt. IM3 at ff misses its row, and so does ff at
+1.7 V and 85 C (-35.3 dBc). The README's table has every figure.
 
-The same run took 68 minutes on eight cores and 414 CPU-minutes, because each
-of its 13 test-mode transients with the counter in d_cosim takes about half
-an hour with eight runs sharing the machine (``doc/failures/testmode_time.rst``).
+The same run took 18.4 minutes on eight cores and 98.8 CPU-minutes. Its 13
+test-mode transients with the counter in d_cosim are the longest runs: one
+took 266 s alone at tt and about 420 s of CPU with seven running at once
+(``signoff sim`` of the trim bench at tt with its mismatch samples;
+``doc/failures/testmode_time.rst``).

@@ -32,11 +32,7 @@ module etalif_counter (
     logic [9:0] total;
 
     logic       osc_toggle;
-    logic [1:0] enable_rise_sync;
-    logic [1:0] clear_rise_sync;
     logic [8:0] rise_count;
-    logic [1:0] enable_fall_sync;
-    logic [1:0] clear_fall_sync;
     logic [8:0] fall_count;
 
     // OSC DOMAIN
@@ -46,37 +42,27 @@ module etalif_counter (
     // their synchronisers may resolve an osc edge apart.
     always_ff @(posedge osc or negedge rst_n) begin
         if (!rst_n) begin
-            osc_toggle       <= 1'b0;
-            enable_rise_sync <= '0;
-            clear_rise_sync  <= '0;
-            rise_count       <= '0;
+            osc_toggle <= 1'b0;
         end else begin
-            osc_toggle       <= ~osc_toggle;
-            enable_rise_sync <= {enable_rise_sync[0], window_open};
-            clear_rise_sync  <= {clear_rise_sync[0], clear_counts};
-            if (enable_rise_sync[1]) begin
-                if (rise_count != 9'h1ff) rise_count <= rise_count + 9'd1;
-            end else if (clear_rise_sync[1]) begin
-                rise_count <= '0;
-            end
+            osc_toggle <= ~osc_toggle;
         end
     end
 
-    always_ff @(negedge osc or negedge rst_n) begin
-        if (!rst_n) begin
-            enable_fall_sync <= '0;
-            clear_fall_sync  <= '0;
-            fall_count       <= '0;
-        end else begin
-            enable_fall_sync <= {enable_fall_sync[0], window_open};
-            clear_fall_sync  <= {clear_fall_sync[0], clear_counts};
-            if (enable_fall_sync[1]) begin
-                if (fall_count != 9'h1ff) fall_count <= fall_count + 9'd1;
-            end else if (clear_fall_sync[1]) begin
-                fall_count <= '0;
-            end
-        end
-    end
+    etalif_counter_edges rise_edges (
+        .clock        (osc),
+        .rst_n        (rst_n),
+        .window_open  (window_open),
+        .clear_counts (clear_counts),
+        .count        (rise_count)
+    );
+
+    etalif_counter_edges fall_edges (
+        .clock        (~osc),
+        .rst_n        (rst_n),
+        .window_open  (window_open),
+        .clear_counts (clear_counts),
+        .count        (fall_count)
+    );
 
     // SYNCHRONISERS
     always_ff @(posedge clk or negedge rst_n) begin
@@ -172,6 +158,36 @@ module etalif_counter (
 
                 default: ;  // HOLD keeps count, done, overflow and fail
             endcase
+        end
+    end
+
+endmodule
+
+// Edges of one polarity of osc, counted while the synchronised window is open.
+module etalif_counter_edges (
+    input  logic       clock,
+    input  logic       rst_n,
+    input  logic       window_open,
+    input  logic       clear_counts,
+    output logic [8:0] count
+);
+
+    logic [1:0] enable_sync;
+    logic [1:0] clear_sync;
+
+    always_ff @(posedge clock or negedge rst_n) begin
+        if (!rst_n) begin
+            enable_sync <= '0;
+            clear_sync  <= '0;
+            count       <= '0;
+        end else begin
+            enable_sync <= {enable_sync[0], window_open};
+            clear_sync  <= {clear_sync[0], clear_counts};
+            if (enable_sync[1]) begin
+                if (count != 9'h1ff) count <= count + 9'd1;
+            end else if (clear_sync[1]) begin
+                count <= '0;
+            end
         end
     end
 

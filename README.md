@@ -21,11 +21,12 @@ Python procedure turns the count into the trim word.
 The cells were rebuilt for dynamic range at Rt = 10 kohm (see `doc/design.rst`). Rows that are not
 met stand in `signoff/pending` with their figures.
 
-The figures below come from one `.ci/run` on a clean clone (`signoff run signoff/etalif.toml -j 8`)
-on the schematics at the three corners of the lock (tt 1.8 V 27 C; ss 1.7 V -40 C with resistors
-and capacitors high; ff 1.9 V 85 C with both low), with five mismatch samples for the edge. The bench
-that printed each is named; `signoff sim signoff/etalif.toml BENCH --corner tt` repeats one corner.
-Nothing is drawn yet, so no figure comes from an extracted layout, and there is no model yet.
+The figures below come from one `.ci/run` on a clean clone of commit e9590f4 (`signoff run
+signoff/etalif.toml -j 8`) on the schematics at the three corners of the lock (tt 1.8 V 27 C; ss
+1.7 V -40 C with resistors and capacitors high; ff 1.9 V 85 C with both low), with five mismatch
+samples for the edge. The bench that printed each is named; `signoff sim signoff/etalif.toml BENCH
+--corner tt` repeats one corner. Nothing is drawn yet, so no figure comes from an extracted layout,
+and there is no model yet. That run took 18.4 minutes on eight cores and 98.8 CPU-minutes.
 
 | figure | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
@@ -36,29 +37,29 @@ Nothing is drawn yet, so no figure comes from an extracted layout, and there is 
 | trim code picked by the procedure | | 7 | 13 | 1 | trim | |
 | attenuation at 8 MHz against 1 MHz (dB) | at least 35 | 41.4 | 42.0 | 41.4 | trim | met on the schematic |
 | input-referred noise at 1 MHz (nV/rtHz) | at most 18 | 16.80 | 15.79 | 17.37 | trim | met on the schematic |
-| noise, 5 mismatch samples at tt (nV/rtHz) | at most 18 | 16.80 to 17.01 | | | trim | met on the schematic |
-| IM3, 2 x 50 mV at 1.9 and 2.1 MHz (dBc) | at most -40 | -43.0 | -44.2 | -38.1 | im3 | open at ff |
-| IM3 at -40 C (dBc) | at most -40 | -43.0 | | -40.5 | im3 | met on the schematic |
+| IM3, 2 x 50 mV at 1.9 and 2.1 MHz (dBc) | at most -40 | -42.9 | -44.2 | -38.1 | im3 | open at ff |
+| IM3 at -40 C (dBc) | at most -40 | -42.9 | | -40.3 | im3 | met on the schematic |
 | IM3 at 1.7 V and 85 C (dBc) | at most -40 | | -43.9 | -35.3 | im3 | open at ff |
-| test-mode start-up (us) | at most 20 | 5.0 | 6.0 | 4.4 | testmode | met on the schematic |
-| edge predicted from the count (%) | at most 5 | 0.92 | 2.20 | 0.40 | testmode | met on the schematic |
+| test-mode start-up (us) | at most 20 | 5.4 | 6.2 | 4.4 | testmode | met on the schematic |
+| edge predicted from the count (%) | at most 5 | 0.01 | 2.75 | 0.77 | testmode | met on the schematic |
 | passband gain at 1 MHz (dB) | 9 to 11 at tt, 8 to 12 | 9.60 | 9.54 | 9.64 | function | met on the schematic |
 | supply power, normal mode (mW) | at most 4 at tt | 3.96 | | | function | met on the schematic |
-| phase margin, transconductor common-mode loop (deg) | at least 45 | 82.6 | 84.1 | 81.4 | stability | met on the schematic |
+| phase margin, transconductor common-mode loops in the channel (deg) | at least 45 | 84.6 | 85.7 | 83.9 | stability | met on the schematic |
 | phase margin, IF amplifier buffer loop (deg) | at least 45 | 76.8 | 75.1 | 78.1 | stability | met on the schematic |
-| phase margin, IF amplifier common-mode loop (deg) | at least 45 | 59.1 | 60.7 | 58.3 | stability | met on the schematic |
-| bias start-up, 1 us / 1 ms supply ramp (us) | at most 10 | 4.1 / 0 | 4.8 / 0 | 3.5 / 0 | startup | met on the schematic |
+| phase margin, node 1 (IF amplifier common-mode loop with L2 gm2a) (deg) | at least 45 | 121.0 | 116.8 | 124.4 | stability | met on the schematic |
+| bias start-up, 1 us / 1 ms supply ramp (us) | at most 10 | 4.15 / 0 | 4.75 / 0 | 3.53 / 0 | startup | met on the schematic |
 | counter bench failures, unknown outputs after reset | 0 | 0, 0 | | | counter_rtl | met |
 | model against transistors, SFDR, counter slack and routing | | | | | | not built |
 
 The trim bench also prints, without a limit, the smallest V_DS - V_DSAT of each group of devices at
-the operating point (tails 96, 99 and 84 mV at tt, ss and ff), the largest share of one
-common-mode loop's load current taken from the other loop on a shared node (0.9, 1.0 and 1.1 %),
-and the noise breakdown (the IF amplifier is 11.5 nV/rtHz of the 16.8 at tt, and its R1, followers
-and mirror outputs are the five largest single devices). The im3 bench prints each
-transconductor's tail current from the quiescent point and its simulated peak-to-tail ratio (at most
-0.43 at tt, 0.44 at ff and 0.53 at ff and -40 C) and the swing of every ladder node; the testmode
-bench prints the oscillation amplitude (0.35 V peak differential at tt).
+the operating point (tails 96, 99 and 84 mV at tt, ss and ff), the noise of the mismatch samples
+(16.80 to 17.01 nV/rtHz at tt), and the noise breakdown (the IF amplifier is 11.5 nV/rtHz of the
+16.8 at tt, and its R1, followers and mirror outputs are the five largest single devices). The
+stability bench breaks every loop inside the whole channel and prints the split of load current
+between the two cells on each shared node (at most 1.3 % of a tail; `doc/loops.rst`). The im3 bench
+prints each transconductor's tail current and its simulated peak-to-tail ratio and the swing of
+every ladder node; the testmode bench prints the oscillation amplitude (0.35 V peak differential at
+tt). The corners that cross the passives against the transistors are in `doc/crossed_corners.rst`.
 
 ## Use
 
