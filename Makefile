@@ -4,6 +4,7 @@ PYTHON   := python3
 SIGNOFF  := signoff
 JOBS     := $(shell nproc)
 CONFIG   := signoff/etalif.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CELLS    := etalif_bias etalif_ifa etalif_gm etalif_testosc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -65,8 +66,9 @@ crossed: netlists rtl
 pytest: deps netlists rtl
 	$(PYTHON) -m pytest -q
 
+# every configuration in signoff/, the channel's and the L2 core's
 signoff: netlists rtl
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
 
 test: pytest signoff
 

@@ -5,7 +5,8 @@ from etalif import channel, loops, measure, sim
 
 def main():
     name = "loops"
-    log = sim.run(name, loops.deck(name))
+    nodes = loops.shared_nodes()
+    log = sim.run(name, loops.deck(name, nodes))
 
     # the bias block also has a zero-current state, so its unit current is checked at every run
     low, high = loops.REFERENCE_UA
@@ -15,7 +16,7 @@ def main():
                                        % (run, current, low, high))
 
     figures = loops.figures(loops.loop_gains(sim.corner()["folder"], name))
-    splits = {split + "_pct": 100 * value for split, value in sim.values(log, loops.split_names()).items()}
+    splits = {split + "_pct": 100 * value for split, value in sim.values(log, loops.split_names(nodes)).items()}
     channel.print_figures(figures | splits)
 
 

@@ -6,11 +6,14 @@ Loops
 
 Every transconductor closes its own common-mode loop outside the cell, by
 tying its amplifier output ``cmo`` to its load-gate line ``lg`` (``lg1a``,
-``lg1b``, ``lg2a`` and ``lg2b`` in each gyrator, ``lgt`` for the load
-termination). The IF amplifier closes its differential buffer loop
-(``ifafbp``, ``ifafbn``) and its common-mode loop (``ifacm``) in the channel
-netlist. All of these loops share one bias block, so one ``vbn`` line and one
-``vcm`` line, and five ladder nodes carry two common-mode loops each:
+``lg1b``, ``lg2a`` and ``lg2b`` for each gyrator's cells, ``lgt`` for the load
+termination). The L2 cells sit in the drawn core ``etalif_gyr2``, which
+brings both nets of each cell out as ports, so their loops close in the
+ladder. The L4 cells close theirs in the gyrator. The IF amplifier closes its
+differential buffer loop (``ifafbp``, ``ifafbn``) and its common-mode loop
+(``ifacm``) in the channel netlist. All of these loops share one bias block,
+so one ``vbn`` line and one ``vcm`` line, and five ladder nodes carry two
+common-mode loops each:
 
 =========  ==========================================
 node       loops on the node
@@ -36,11 +39,13 @@ changed. At run time the testbench reads the channel, ladder and gyrator
 netlists and the fixture, and writes a copy of them into its run folder. In
 the copy the amplifier side of each closing net is renamed ``NET_return``, a
 voltage source runs from ``NET`` to ``NET_return`` and a current source feeds
-``NET``, both at dc 0 and ac 0. The L2 and L4 gyrators become two renamed
-subcircuits, so each break sits in exactly one place. Every substitution must
-match exactly once, otherwise the run fails, so a change to the product
-netlists cannot leave a loop closed without notice. The leaf cells are the
-sign-off's netlists.
+``NET``, both at dc 0 and ac 0. L2's four loops are broken on the core's ports
+in the ladder, so the core itself is never copied and its breaks work the same
+on its schematic and on its extracted layout. The L4 gyrator becomes a
+renamed subcircuit, so each of its breaks sits in exactly one place. Every
+substitution must match exactly once, otherwise the run fails, so a change to
+the product netlists cannot leave a loop closed without notice. The leaf cells
+are the sign-off's netlists.
 
 With every source at ac 0 the copy is the closed channel. One deck runs the
 operating point, prints the load-current split, and then runs one ac sweep

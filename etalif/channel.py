@@ -1,6 +1,7 @@
 """Channel runs shared by the command benches: test mode with the counter, AC, noise and two-tone."""
 
 import math
+import re
 import sys
 
 import numpy as np
@@ -130,6 +131,26 @@ NFET = "msky130_fd_pr__nfet_01v8"
 PFET = "msky130_fd_pr__pfet_01v8"
 
 
+def extracted(cell="etalif_gyr2"):
+    """True when the corner's netlist holds the cell as a flat extraction rather than its schematic.
+
+    An extraction's devices are renumbered, so probes by schematic path cannot reach inside it.
+    """
+    text = sim.corner()["netlist"].read_text()
+    body = re.search(r"^\.subckt %s\b.*?^\.ends" % cell, text, re.S | re.M | re.I)
+    if body is None:
+        raise sim.SimulationError("the netlist holds no subcircuit %s" % cell)
+    return re.search(r"^x\S*\s.*\betalif_gm\b", body.group(0), re.M | re.I) is None
+
+
+def probed_cells():
+    """The ladder cells whose devices the benches can probe: all but those of a drawn L2 core."""
+    if extracted():
+        print("note: the L2 core is an extracted layout, so its four cells are not probed")
+        return [cell for cell in GM_CELLS if not cell.startswith("xl2.")]
+    return list(GM_CELLS)
+
+
 def _device(path, model, name):
     return f"@m.xdut.{path}.{model}[{name}]"
 
@@ -143,10 +164,10 @@ def _tail_current(cell, part):
     return _device(f"xladder.{cell}.xmtail_{part}", NFET, "id")
 
 
-def _operating_point_probes():
+def _operating_point_probes(cells=GM_CELLS):
     """Devices whose V_DS - V_DSAT and currents the operating point reports, by group."""
     groups = {"pair": [], "tail": [], "load": [], "ifa": []}
-    for cell in GM_CELLS:
+    for cell in cells:
         groups["tail"].append((f"xladder.{cell}.xmtail_core", NFET))
         for side in "pn":
             groups["pair"].append((f"xladder.{cell}.xmin_core_{side}", NFET))
@@ -159,14 +180,14 @@ def _operating_point_probes():
     return groups
 
 
-def operating_point_lines():
+def operating_point_lines(cells=GM_CELLS):
     """Control lines that print each probe's margin and each cell's load and tail currents at the op."""
     lines = ["op"]
-    for group, devices in _operating_point_probes().items():
+    for group, devices in _operating_point_probes(cells).items():
         for index, (path, model) in enumerate(devices):
             lines.append(f"let m_{group}{index} = abs({_device(path, model, 'vds')}) - abs({_device(path, model, 'vdsat')})")
             lines.append(f"print m_{group}{index}")
-    for index, cell in enumerate(GM_CELLS):
+    for index, cell in enumerate(cells):
         loads = " + ".join(f"abs({_device(f'xladder.{cell}.xmload_{part}_p', PFET, 'id')})" for part in SLICES)
         tails = " + ".join(f"abs({_tail_current(cell, part)})" for part in SLICES)
         lines.append(f"let split{index} = 2*({loads})/({tails}) - 1")
@@ -174,13 +195,13 @@ def operating_point_lines():
     return "\n".join(lines)
 
 
-def operating_point_figures(log):
+def operating_point_figures(log, cells=GM_CELLS):
     """Smallest V_DS - V_DSAT of each group (mV) and the largest load-current split (%)."""
     figures = {}
-    for group, devices in _operating_point_probes().items():
+    for group, devices in _operating_point_probes(cells).items():
         names = [f"m_{group}{index}" for index in range(len(devices))]
         figures[f"headroom_{group}_mv"] = 1e3 * min(_printed(log, names).values())
-    names = [f"split{index}" for index in range(len(GM_CELLS))]
+    names = [f"split{index}" for index in range(len(cells))]
     figures["cm_split_pct"] = 100 * max(abs(value) for value in _printed(log, names).values())
     return figures
 
@@ -196,7 +217,8 @@ reset
 {AC_SWEEP}
 wrdata {name}_{code}.txt v(outp,outn)
 """ for code in codes)
-    first = f"alterparam code={codes[0]}\nreset\n{operating_point_lines()}" if operating_point else ""
+    cells = probed_cells() if operating_point else []
+    first = f"alterparam code={codes[0]}\nreset\n{operating_point_lines(cells)}" if operating_point else ""
     body = f"""
 .param dc_on=1
 .control
@@ -211,7 +233,7 @@ wrdata {name}_{code}.txt v(outp,outn)
         data = measure.read_table(folder / f"{name}_{code}.txt", 3, min_rows=50)
         result[code] = (data[:, 0], data[:, 1] + 1j * data[:, 2])
     if operating_point:
-        return result, operating_point_figures(log)
+        return result, operating_point_figures(log, cells)
     return result
 
 
@@ -280,14 +302,15 @@ def twotone(name, code, emf, f1=1.9e6, f2=2.1e6, start=6e-6, stop=16e-6, tone_st
     its mean after start. Returns
     (dBc, tone amplitudes, product amplitudes, {node: peak V}, {cell: (tail A, peak A)}).
     """
+    probed = probed_cells()
     lets = "\n".join(f"let {node} = v({p}) - v({n})" for node, (p, n) in NODES.items())
     quiet = 0.95 * tone_start
     tails = "\n".join(f"let tail{index} = 0.5*(" + " + ".join(f"abs({_tail_current(cell, part)})" for part in SLICES) + ")"
-                      + f"\nmeas tran quiescent{index} find tail{index} at={quiet:.4g}" for index, cell in enumerate(GM_CELLS))
-    saves = " ".join(_pair_current(cell, part) + " " + _tail_current(cell, part) for cell in GM_CELLS for part in SLICES)
+                      + f"\nmeas tran quiescent{index} find tail{index} at={quiet:.4g}" for index, cell in enumerate(probed))
+    saves = " ".join(_pair_current(cell, part) + " " + _tail_current(cell, part) for cell in probed for part in SLICES)
     pairs = "\n".join(f"let pair{index} = " + " + ".join(_pair_current(cell, part) for part in SLICES)
-                      for index, cell in enumerate(GM_CELLS))
-    pair_names = " ".join(f"pair{index}" for index in range(len(GM_CELLS)))
+                      for index, cell in enumerate(probed))
+    pair_names = " ".join(f"pair{index}" for index in range(len(probed)))
     body = f"""
 .param code={code} dc_on=1 emf1={emf} emf2={emf} f1={f1} f2={f2} tone_start={tone_start:.4g}
 .control
@@ -301,16 +324,16 @@ wrdata {name}_wave.txt {' '.join(NODES)} {pair_names}
 .endc
 """
     log = sim.run(name, sim.deck("* ETALIF two-tone", body))
-    tail_levels = _printed(log, [f"quiescent{index}" for index in range(len(GM_CELLS))])
+    tail_levels = _printed(log, [f"quiescent{index}" for index in range(len(probed))])
     # wrdata repeats the time column before every vector
-    vectors = list(NODES) + [f"pair{index}" for index in range(len(GM_CELLS))]
+    vectors = list(NODES) + [f"pair{index}" for index in range(len(probed))]
     wave = measure.read_table(sim.corner()["folder"] / f"{name}_wave.txt", 2 * len(vectors), min_rows=1000)
     t = wave[:, 0]
     columns = {vector: wave[:, 2 * index + 1] for index, vector in enumerate(vectors)}
     keep = t >= start
     peaks = {node: float(np.max(np.abs(columns[node][keep]))) for node in NODES}
     cells = {}
-    for index, cell in enumerate(GM_CELLS):
+    for index, cell in enumerate(probed):
         pair = columns[f"pair{index}"][keep]
         tail = tail_levels[f"quiescent{index}"]
         if tail <= 0:

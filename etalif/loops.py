@@ -5,7 +5,7 @@ from collections import namedtuple
 
 import numpy as np
 
-from etalif import measure, sim
+from etalif import channel, measure, sim
 
 SPICE = sim.ROOT / "spice"
 FIXTURE = sim.ROOT / "benches" / "fixture.sp"
@@ -31,9 +31,9 @@ Port = namedtuple("Port", "level net sign")
 
 BREAKS = {
     "buffer": [Port("channel", "ifafbp", 1), Port("channel", "ifafbn", -1)],
-    "node1": [Port("channel", "ifacm", 1), Port("l2", "lg2a", 1)],
-    "x2": [Port("l2", "lg1a", 1), Port("l2", "lg1b", 1)],
-    "node3": [Port("l2", "lg2b", 1), Port("l4", "lg2a", 1)],
+    "node1": [Port("channel", "ifacm", 1), Port("ladder", "lg2a", 1)],
+    "x2": [Port("ladder", "lg1a", 1), Port("ladder", "lg1b", 1)],
+    "node3": [Port("ladder", "lg2b", 1), Port("l4", "lg2a", 1)],
     "x4": [Port("l4", "lg1a", 1), Port("l4", "lg1b", 1)],
     "node5": [Port("l4", "lg2b", 1), Port("ladder", "lgt", 1)],
 }
@@ -43,7 +43,6 @@ GM_BREAKS = ["node1", "x2", "node3", "x4", "node5"]
 LEVELS = {
     "channel": "xdut",
     "ladder": "xdut.xladder",
-    "l2": "xdut.xladder.xl2",
     "l4": "xdut.xladder.xl4",
 }
 
@@ -98,21 +97,16 @@ def copy_texts(channel, ladder, gyrator, fixture):
     channel = substitute(channel, r"^\.include etalif_ladder\.sp$", ".include loops_ladder.sp", "etalif_channel.sp")
     channel = substitute(channel, r"^(\.ends etalif_channel)\b", sources + r"\1", "etalif_channel.sp")
 
+    # L2's loops close in the ladder on the core's ports, so they break alike on its schematic and extraction
     ladder, sources = _break_level(ladder, "ladder", "etalif_ladder.sp")
     ladder = substitute(ladder, r"^\.include etalif_gyrator\.sp$", ".include loops_gyrator.sp", "etalif_ladder.sp")
-    for copy in ("l2", "l4"):
-        ladder = substitute(ladder, r"^(x%s\s.*\s)etalif_gyrator$" % copy, r"\1etalif_gyrator_%s" % copy,
-                            "etalif_ladder.sp")
+    ladder = substitute(ladder, r"^(xl4\s.*\s)etalif_gyrator$", r"\1etalif_gyrator_l4", "etalif_ladder.sp")
     ladder = substitute(ladder, r"^(\.ends etalif_ladder)\b", sources + r"\1", "etalif_ladder.sp")
 
-    # one renamed gyrator for each of L2 and L4, so each break sits in exactly one place
-    gyrators = []
-    for copy in ("l2", "l4"):
-        text, sources = _break_level(gyrator, copy, "etalif_gyrator.sp")
-        text = substitute(text, r"^(\.subckt etalif_gyrator)(?=\s)", r"\1_%s" % copy, "etalif_gyrator.sp")
-        text = substitute(text, r"^\.ends etalif_gyrator\b", sources + ".ends etalif_gyrator_%s" % copy,
-                          "etalif_gyrator.sp")
-        gyrators.append(text)
+    # L4's copy is renamed, so its breaks cannot reach another instance of the gyrator
+    gyrator, sources = _break_level(gyrator, "l4", "etalif_gyrator.sp")
+    gyrator = substitute(gyrator, r"^(\.subckt etalif_gyrator)(?=\s)", r"\1_l4", "etalif_gyrator.sp")
+    gyrator = substitute(gyrator, r"^\.ends etalif_gyrator\b", sources + ".ends etalif_gyrator_l4", "etalif_gyrator.sp")
 
     fixture = substitute(fixture, r"^\.include \.\./spice/etalif_channel\.sp$", ".include loops_channel.sp",
                          "fixture.sp")
@@ -120,7 +114,7 @@ def copy_texts(channel, ladder, gyrator, fixture):
         "loops_fixture.sp": fixture,
         "loops_channel.sp": channel,
         "loops_ladder.sp": ladder,
-        "loops_gyrator.sp": "\n".join(gyrators),
+        "loops_gyrator.sp": gyrator,
     }
 
 
@@ -148,14 +142,23 @@ SHARED_NODES = {
 }
 
 
+def shared_nodes():
+    """The shared nodes' cells that can be probed: a drawn L2 core's cells are left out."""
+    if not channel.extracted():
+        return SHARED_NODES
+    print("note: the L2 core is an extracted layout, so its cells' load-current split is not printed")
+    return {node: {cell: path for cell, path in cells.items() if ".xl2." not in path}
+            for node, cells in SHARED_NODES.items()}
+
+
 def _current(path, model):
     return "abs(@m.%s.%s[id])" % (path, model)
 
 
-def split_lines():
+def split_lines(nodes=SHARED_NODES):
     """Control lines that print each cell's load current over its tail current, less one."""
     lines = []
-    for node, cells in SHARED_NODES.items():
+    for node, cells in nodes.items():
         for cell, path in cells.items():
             if cell == "ifa":
                 loads = [_current("%s.%s%s" % (path, device, side), PFET) for device in ("xm5", "xm14") for side in "pn"]
@@ -169,8 +172,8 @@ def split_lines():
     return lines
 
 
-def split_names():
-    return ["split_%s_%s" % (node, cell) for node, cells in SHARED_NODES.items() for cell in cells]
+def split_names(nodes=SHARED_NODES):
+    return ["split_%s_%s" % (node, cell) for node, cells in nodes.items() for cell in cells]
 
 
 # DECK
@@ -178,13 +181,13 @@ def _reference(tag):
     return ["let reference_%s_ua = 1e6*@m.xdut.xbias.xmref.%s[id]" % (tag, NFET), "print reference_%s_ua" % tag]
 
 
-def control_lines(name):
+def control_lines(name, nodes=SHARED_NODES):
     """One operating point, then the ac runs of every break."""
     saves = []
     for ports in BREAKS.values():
         for port in ports:
             saves += ["v(%s)" % forward_node(port), "v(%s)" % return_node(port), "%s#branch" % source(port, "v")]
-    lines = ["set numdgt=15", "save " + " ".join(saves), "op"] + _reference("op") + split_lines()
+    lines = ["set numdgt=15", "save " + " ".join(saves), "op"] + _reference("op") + split_lines(nodes)
 
     # the fixture's tone source carries ac 1, which would add the filter's own response to every return
     lines.append("alter @vtone1[acmag]=0")
@@ -205,11 +208,11 @@ def reference_names():
     return ["reference_op_ua"] + ["reference_%s_%s_ua" % (loop, tag) for loop in BREAKS for tag, _, _ in runs(loop)]
 
 
-def deck(name):
+def deck(name, nodes=SHARED_NODES):
     """The deck that breaks every loop of the closed channel at code 7, normal mode."""
     here = sim.corner()
     fixture = write_copy(here["folder"])
-    body = "\n".join([".param dc_on=1 code=7", ".control"] + control_lines(name) + [".endc"])
+    body = "\n".join([".param dc_on=1 code=7", ".control"] + control_lines(name, nodes) + [".endc"])
     return "\n".join(["* ETALIF loops of the closed channel", '.include "%s"' % here["header"],
                       '.include "%s"' % here["netlist"], '.include "%s"' % fixture, body, ".end", ""])
 

@@ -25,6 +25,7 @@ TESTOSC_PF = 0.05
 CAP_TRIM = 2.953 / 3.0
 MIM_AREA_F = 2e-15          # cap_mim_m3_1, per um^2 of (w + dw)(l + dw)
 MIM_DW_UM = 0.15
+MIM_UNIT_UM = 8.5           # the one unit of C1, C3 and C_X in the drawn L2 core
 UNITS_CODE7 = 32
 UNITS_CORE = 25
 
@@ -72,6 +73,20 @@ def drawn_sides(result=None):
         "cx2side": mim_side(CAP_TRIM * cx["L2"] - own["CX"]),
         "cx4side": mim_side(CAP_TRIM * cx["L4"] - own["CX"]),
     }
+
+
+def unit_counts(result=None):
+    """Units per half of C1, C3 and L2's C_X in the drawn core, the cells' own capacitance taken out.
+
+    The arrays are checkerboards of the two halves, so each count is even.
+    """
+    unit = MIM_AREA_F * (MIM_UNIT_UM + MIM_DW_UM) ** 2
+    sides = drawn_sides(result)
+    counts = {}
+    for name in ("c1", "c3", "cx2"):
+        half = MIM_AREA_F * (sides[name + "side"] + MIM_DW_UM) ** 2
+        counts[name] = 2 * round(half / unit / 2)
+    return counts
 
 
 def node_response(freqs, values=None):
@@ -199,6 +214,10 @@ def report(result):
     lines.append("MIM sides, cells' own capacitance taken out (um, two halves each):")
     for name, side in drawn_sides(result).items():
         lines.append("  %-8s %.2f" % (name, side))
+    lines.append("")
+    lines.append("L2 core arrays, units of %.1f um per half:" % MIM_UNIT_UM)
+    for name, count in unit_counts(result).items():
+        lines.append("  %-8s %d" % (name, count))
     return "\n".join(lines)
 
 

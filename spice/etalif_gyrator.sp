@@ -19,7 +19,18 @@ xgm2b vdd vss xp xn bp bn vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 lg2b lg2b 
 xcxa xp xn sky130_fd_pr__cap_mim_m3_1 w={cxside} l={cxside}
 xcxb xn xp sky130_fd_pr__cap_mim_m3_1 w={cxside} l={cxside}
 
-* wire load estimate of the X pair
-cwxp xp vss 20f
-cwxn xn vss 20f
+* WIRE LOAD ESTIMATES
+* The X pair's own 20 fF, and 30 fF for every cell port on a node, because the cells' inputs,
+* outputs and load-gate lines run across all five slices. A drawn core carries its extraction
+* instead.
+cwxp xp vss 140f
+cwxn xn vss 140f
+cwap ap vss 60f
+cwan an vss 60f
+cwbp bp vss 60f
+cwbn bn vss 60f
+cwl1a lg1a vss 30f
+cwl1b lg1b vss 30f
+cwl2a lg2a vss 30f
+cwl2b lg2b vss 30f
 .ends etalif_gyrator

@@ -16,9 +16,8 @@ def product_texts():
 # NETLIST COPY
 def test_every_break_is_placed_exactly_once():
     texts = loops.copy_texts(*product_texts())
-    gyrators = texts["loops_gyrator.sp"].split(".ends etalif_gyrator_l2")
     levels = {"channel": texts["loops_channel.sp"], "ladder": texts["loops_ladder.sp"],
-              "l2": gyrators[0], "l4": gyrators[1]}
+              "l4": texts["loops_gyrator.sp"]}
     for ports in loops.BREAKS.values():
         for port in ports:
             text = levels[port.level]
@@ -28,17 +27,27 @@ def test_every_break_is_placed_exactly_once():
             assert not re.search(r"\s%s %s\s" % (port.net, port.net), text)
 
 
-def test_copy_renames_the_gyrators_and_includes_itself():
+def test_copy_renames_the_gyrator_and_includes_itself():
     texts = loops.copy_texts(*product_texts())
     ladder = texts["loops_ladder.sp"]
-    assert re.search(r"^xl2 .* etalif_gyrator_l2$", ladder, re.M)
     assert re.search(r"^xl4 .* etalif_gyrator_l4$", ladder, re.M)
     assert ".include loops_gyrator.sp" in ladder
     assert ".include loops_ladder.sp" in texts["loops_channel.sp"]
     assert ".include loops_channel.sp" in texts["loops_fixture.sp"]
     assert "etalif_channel.sp" not in texts["loops_fixture.sp"]
     gyrator = texts["loops_gyrator.sp"]
-    assert gyrator.count(".subckt etalif_gyrator_l2 ") == 1 and gyrator.count(".subckt etalif_gyrator_l4 ") == 1
+    assert gyrator.count(".subckt etalif_gyrator_l4 ") == 1 and gyrator.count(".subckt ") == 1
+
+
+def test_l2_core_loops_break_on_its_ports_in_the_ladder():
+    # the core's cells close their loops through its ports, so its own netlist is never copied
+    ladder = re.sub(r"\n\+", " ", loops.copy_texts(*product_texts())["loops_ladder.sp"])
+    core = re.findall(r"^xl2 .*$", ladder, re.M)
+    assert len(core) == 1 and core[0].endswith(" etalif_gyr2")
+    nets = [port.net for ports in loops.BREAKS.values() for port in ports if port.level == "ladder" and port.net != "lgt"]
+    assert sorted(nets) == ["lg1a", "lg1b", "lg2a", "lg2b"]
+    for net in nets:
+        assert " %s_return %s " % (net, net) in core[0]
 
 
 def test_copy_leaves_the_product_files_alone():
@@ -49,6 +58,7 @@ def test_copy_leaves_the_product_files_alone():
 
 @pytest.mark.parametrize("index, closing, changed", [
     (2, "lg1a lg1a", "lg1a lg1x"),
+    (1, "lg2b lg2b", "lg2b lg2x"),
     (0, "ifacm ifacm", "ifacm ifacx"),
     (0, "ifafbn ifafbn", "ifafbn_o ifafbn"),
     (1, "lgt lgt", "lgt lgr"),
@@ -61,10 +71,15 @@ def test_missing_closing_net_raises(index, closing, changed):
         loops.copy_texts(*texts)
 
 
-def test_doubled_closing_net_raises():
+@pytest.mark.parametrize("index, line", [
+    (2, "cwxp xp vss 140f"),
+    (1, "cw5p n5p vss 80f"),
+])
+def test_doubled_closing_net_raises(index, line):
     texts = product_texts()
-    texts[2] = texts[2].replace("cwxp xp vss 20f", "xextra vdd vss ap an xp xn vcm vbn en0 en1 en2 en3 enb0 enb1"
-                                " enb2 enb3 lg2b lg2b etalif_gm\ncwxp xp vss 20f")
+    assert line in texts[index]
+    texts[index] = texts[index].replace(line, "xextra vdd vss ap an xp xn vcm vbn en0 en1 en2 en3 enb0 enb1"
+                                        " enb2 enb3 lg2b lg2b etalif_gm\n" + line)
     with pytest.raises(loops.CopyError):
         loops.copy_texts(*texts)
 
@@ -74,6 +89,7 @@ def test_doubled_closing_net_raises():
     (1, ".include etalif_gyrator.sp", ".include gyrator.sp"),
     (3, ".include ../spice/etalif_channel.sp", ".include channel.sp"),
     (2, ".ends etalif_gyrator", ".ends"),
+    (1, "enb3 etalif_gyrator", "enb3 etalif_gyr4"),
 ])
 def test_moved_level_raises(index, line, changed):
     texts = product_texts()

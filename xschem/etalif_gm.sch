@@ -46,9 +46,7 @@ T {6/1 per unit, body on the tail node (isolated p-well): low V_GS keeps the tai
 N 20 -180 60 -180 {lab=tail_core}
 N 60 -180 60 -30 {lab=tail_core}
 N 20 -150 20 -120 {lab=source_core_p}
-N 20 -150 -60 -150 {lab=source_core_p}
-C {devices/capa.sym} -60 -120 0 0 {name=CWsp m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} -60 -90 0 0 {name=l5 lab=vss}
+C {lab_wire.sym} 20 -135 0 0 {name=l5 lab=source_core_p}
 C {sky130_fd_pr/res_high_po.sym} 20 -90 0 0 {name=Rdeg_core_p W=1 L=\{0.64*lres\} model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -90 0 0 {name=l6 lab=vss}
 T {half of Rs, 16/25 of the per-unit length} -380 -100 0 0 0.15 0.15 {}
@@ -131,9 +129,7 @@ C {lab_pin.sym} 180 -180 0 0 {name=l13 lab=inn}
 N 220 -180 260 -180 {lab=tail_core}
 N 260 -180 260 -30 {lab=tail_core}
 N 220 -150 220 -120 {lab=source_core_n}
-N 220 -150 160 -150 {lab=source_core_n}
-C {devices/capa.sym} 160 -120 0 0 {name=CWsn m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 160 -90 0 0 {name=l14 lab=vss}
+C {lab_wire.sym} 220 -135 0 0 {name=l14 lab=source_core_n}
 C {sky130_fd_pr/res_high_po.sym} 220 -90 0 0 {name=Rdeg_core_n W=1 L=\{0.64*lres\} model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -90 0 0 {name=l15 lab=vss}
 N 220 -60 220 -30 {lab=tail_core}
@@ -649,20 +645,3 @@ C {lab_wire.sym} 860 100 0 0 {name=l237 lab=tail_gate_s1}
 C {lab_wire.sym} 1560 100 0 0 {name=l238 lab=tail_gate_s2}
 C {lab_wire.sym} 2260 100 0 0 {name=l239 lab=tail_gate_s4}
 C {lab_wire.sym} 2960 100 0 0 {name=l240 lab=tail_gate_s8}
-T {WIRE LOADS} 1700 460 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1700 560 0 0 {name=CWoutp m=1 value=30f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1700 530 0 0 {name=l154 lab=outp}
-C {lab_pin.sym} 1700 590 0 0 {name=l155 lab=vss}
-C {devices/capa.sym} 1800 560 0 0 {name=CWoutn m=1 value=30f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1800 530 0 0 {name=l156 lab=outn}
-C {lab_pin.sym} 1800 590 0 0 {name=l157 lab=vss}
-C {devices/capa.sym} 1900 560 0 0 {name=CWlg m=1 value=30f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1900 530 0 0 {name=l158 lab=lg}
-C {lab_pin.sym} 1900 590 0 0 {name=l159 lab=vss}
-C {devices/capa.sym} 2000 560 0 0 {name=CWinp m=1 value=30f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2000 530 0 0 {name=l160 lab=inp}
-C {lab_pin.sym} 2000 590 0 0 {name=l161 lab=vss}
-C {devices/capa.sym} 2100 560 0 0 {name=CWinn m=1 value=30f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2100 530 0 0 {name=l162 lab=inn}
-C {lab_pin.sym} 2100 590 0 0 {name=l163 lab=vss}
-T {outputs, inputs and lg run across all five slices} 1700 640 0 0 0.15 0.15 {}

@@ -1,0 +1,34 @@
+* L2 gyrator core, the leaf that is drawn: L2's four transconductors with C1, C3 and C_X
+
+.subckt etalif_gyr2 vdd vss n1p n1n n3p n3n vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3
++ cmo1a lg1a cmo1b lg1b cmo2a lg2a cmo2b lg2b
+
+* Each cell's amplifier output and load-gate line are ports. The ladder ties them, so the loop
+* testbench can still break every common-mode loop when this cell is an extracted layout.
+
+* GM1: NODES 1 AND 3 INTO X
+* 96.2 uS with tails of 63.8 uA (node 1) and 84.1 uA (node 3)
+xgm1a vdd vss n1p n1n xp xn vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 cmo1a lg1a etalif_gm
++ wtail=7.103 lres=21.09
+xgm1b vdd vss n3n n3p xp xn vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 cmo1b lg1b etalif_gm
++ wtail=9.501 lres=22.05
+
+* GM2: X BACK INTO NODES 1 AND 3
+* 104.0 uS with tails of 89.2 uA
+xgm2a vdd vss xn xp n1p n1n vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 cmo2a lg2a etalif_gm
++ wtail=10.05 lres=20.2
+xgm2b vdd vss xp xn n3p n3n vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 cmo2b lg2b etalif_gm
++ wtail=10.05 lres=20.2
+
+* CAPACITORS
+* Arrays of one 8.5 um MIM unit (150.1 fF), common-centroid with a dummy ring in the layout. Each
+* array's halves are anti-parallel, so each side sees one top and one bottom plate. The unit counts
+* give each half within 1.3 % of the prototype value less the cells' own capacitance (make
+* prototype): C1 1200.7 fF against 1216.7, C3 4502.8 against 4553.4, C_X 3602.2 against 3555.7.
+xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 m=8
+xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 m=8
+xc3a n3p n3n sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 m=30
+xc3b n3n n3p sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 m=30
+xcxa xp xn sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 m=24
+xcxb xn xp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 m=24
+.ends etalif_gyr2

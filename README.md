@@ -68,7 +68,7 @@ Two commands set up and run everything on a machine with the kit's tools:
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages, netlists the cells, compiles the counter and runs the main benches at typical |
-| `make test` | runs pytest, then `signoff run signoff/etalif.toml -j $(nproc)` whole |
+| `make test` | runs pytest, then `signoff run CONFIG -j $(nproc)` whole on each configuration in `signoff/` (the channel's `etalif.toml` and the L2 core's `etalif_gyr2.toml`) |
 
 `.ci/run` checks the tools, prints `signoff/pending`, calls `make test` and ends with the CPU-minutes and wall time it used.
 
@@ -100,10 +100,10 @@ and IM3 benches at the two corners that cross the passives against the transisto
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells `etalif_bias`, `etalif_ifa`, `etalif_gm`, `etalif_testosc`, each a wired schematic with its symbol |
-| `spice/` | hand-written levels `etalif_gyrator`, `etalif_ladder`, `etalif_channel`, and the counter's d_cosim wrapper |
+| `spice/` | the L2 core `etalif_gyr2` (the leaf that is drawn), hand-written levels `etalif_gyrator`, `etalif_ladder`, `etalif_channel`, and the counter's d_cosim wrapper |
 | `rtl/` | `etalif_counter.sv`, its d_cosim wrapper and testbenches |
 | `etalif/` | `prototype.py` (ladder from the prototype), `measure.py`, `trim.py`, `blocks.py` (block decks at the corners), and the bench runs |
 | `benches/` | sign-off benches and `blocks/`, the block decks |
-| `signoff/` | configuration, the copy of the locked limits, and `pending` |
+| `signoff/` | the channel's configuration, the L2 core's (kind analog), the copy of the locked limits, and `pending` |
 | `doc/` | design notes, the review table and the notes on design failures |
 | `tests/` | pytest cases; inputs the project writes are in `tests/cases/` |
