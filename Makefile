@@ -10,8 +10,8 @@ CELLS    := etalif_bias etalif_ifa etalif_gm etalif_testosc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAIN_BENCHES := function trim im3 testmode
 
-.PHONY: all deps netlists rtl benches blocks test pytest signoff prototype calibrate crossed clean
-all: deps netlists rtl benches
+.PHONY: all deps netlists rtl layout extracted png benches blocks test pytest signoff prototype calibrate crossed clean
+all: deps netlists rtl layout benches
 
 # Python packages the benches and tests import
 deps:
@@ -26,6 +26,34 @@ build/netlist/%.spice: xschem/%.sch xschem/params.sh
 	-$(XSCHEM) -o $(@D) $< >$(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $(@D)/$*.log)"; rm -f $@; exit 1; }
 	@sh xschem/params.sh $* $@
+
+# DRAWN L2 CORE
+# The Magic script draws the core into the current folder.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := build/layout/etalif_gyr2.mag
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/etalif_gyr2.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/etalif_gyr2.tcl >etalif_gyr2.log 2>&1 </dev/null
+	@! grep -q '^ERROR' $(@D)/etalif_gyr2.log || { grep -A3 '^ERROR' $(@D)/etalif_gyr2.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@ (see $(@D)/etalif_gyr2.log)"; exit 1; }
+
+# The channel simulates the core's extraction with each transistor's fingers joined, as its
+# schematic draws them, which halves the transistor count of the test-mode transients.
+EXTRACTED := build/layout/etalif_gyr2_merged.spice
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT) spice/etalif_gyr2.sp layout/merge_fingers.py $(NETLISTS)
+	$(SIGNOFF) extract signoff/etalif_gyr2.toml etalif_gyr2
+	$(PYTHON) layout/merge_fingers.py build/extracted/etalif_gyr2.spice $@
+
+# picture of the drawn core for the design note
+png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/etalif_gyr2.gds doc/etalif_gyr2.png
 
 RTL := rtl/etalif_counter.sv rtl/etalif_counter_cosim.sv
 rtl: build/rtl/etalif_counter_cosim_model.sp
@@ -67,7 +95,7 @@ pytest: deps netlists rtl
 	$(PYTHON) -m pytest -q
 
 # every configuration in signoff/, the channel's and the L2 core's
-signoff: netlists rtl
+signoff: netlists rtl layout extracted
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
 
 test: pytest signoff

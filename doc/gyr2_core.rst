@@ -6,9 +6,8 @@ Cell
 
 ``etalif_gyr2`` (``spice/etalif_gyr2.sp``) is the L2 gyrator with the two
 shunt capacitors beside it, and it is the block that is drawn in Magic. The
-layout is not drawn yet, so every figure in this note comes from the
-schematic. The cell contains the four L2 transconductors and three
-differential MIM capacitors:
+cell contains the four L2 transconductors and three differential capacitor
+arrays:
 
 ========  =====================  ========  ==========  ===============
 cell      connection             Gm (uS)   tail (uA)   wtail, lres
@@ -19,18 +18,88 @@ xgm2a     X into node 1          104.0     89.2        10.05, 20.2
 xgm2b     X into node 3          104.0     89.2        10.05, 20.2
 ========  =====================  ========  ==========  ===============
 
-C1 (24.50 um), C3 (47.55 um) and C_X (42.00 um) are each two square
-``cap_mim_m3_1`` halves in anti-parallel, so each side of a node sees one top
-and one bottom plate. These are the sizes that the ladder and the gyrator
-held before. The capacitor arrays will later replace the halves with
-common-centroid units. The cell holds no wire-load estimate, because the
-extraction brings the core's own wiring.
+C1, C3 and C_X are arrays of one 8.5 um ``cap_mim_m3_1`` unit (150.1 fF), 6,
+28 and 20 units a half. Each array's two halves are anti-parallel, so each
+side of a node sees one top and one bottom plate. The cell holds no wire-load
+estimate, because the extraction brings the core's own wiring.
 
 The X pair (``xp``, ``xn``) stays inside the cell. Each transconductor's
 amplifier output ``cmo`` and load-gate line ``lg`` are both ports, and the
 ladder ties them. The common-mode loops therefore close outside the drawn
 cell, and the loop testbench can break them in the ladder whether the core is
 its schematic or its extraction.
+
+Layout
+------
+
+``layout/etalif_gyr2.tcl`` draws the core (``make layout``, about 10 s on one
+core). It places the kit's own device cells by loops and wires them with
+straight metal. There is no router, and the routing tracks are packed by the
+script. The core is 524.3 x 519.9 um (272,600 um2). ``doc/etalif_gyr2.png``
+shows it (``make png``, by ``layout/render.py``).
+
+.. image:: etalif_gyr2.png
+   :width: 400
+
+- The four transconductors are stacked, gm1a (node 1) at the top, then gm2a
+  and gm2b (X into nodes 1 and 3), and gm1b (node 3) at the bottom. Each is
+  374 um wide and 123 to 129 um high.
+- In each transconductor the rows are, from the top: load resistors, loads,
+  input pairs in their own deep n-wells, degeneration resistors, tails, and
+  enable switches. The core slice sits on the left, then the slices of 1, 2,
+  4 and 8 units, the common-mode amplifier and the two compensation MIMs.
+- Input pairs are single fingers in an A B B A pattern. Loads are grouped
+  A | B | A, because the two sides have their own wells. Every matched row ends
+  in poly dummies.
+- The arrays stand in a column on the left, each beside the cells on its node,
+  with a channel of 18 vertical metal3 trunks between them and the cells.
+- Each array is a checkerboard of the two halves inside a ring of dummy units
+  whose plates are tied to vss. The count is trimmed by a hole of dummy units
+  in the middle (2 x 2 in C1 and C3, 2 x 4 in C_X), which holds as many units
+  of one half as of the other in point-symmetric pairs, so both centroids stay
+  at the array's centre. The plates of the hole's units are joined and float,
+  as no vss wire can reach them.
+
+``signoff run signoff/etalif_gyr2.toml`` runs DRC (the kit's KLayout deck and
+Magic's full rules), LVS against ``spice/etalif_gyr2.sp`` with the
+transconductor's netlist, and the capacitance-only extraction, one thread
+each. The planted fault ``layout_unit_missing`` leaves one unit of C_X off its
+array, and LVS must fail on it.
+
+Extracted capacitance
+---------------------
+
+We resized the arrays once from the extraction. The first core had 8, 30 and
+24 units a half, the prototype's values less the cells' own capacitance. Its
+extraction added a differential 364, 458 and 731 fF beyond the units on nodes
+1, 3 and X, from the arrays' buses and the transconductors' port tracks (the
+inputs run across all five slices, about 30 fF a pair, and the outputs about
+108 fF). That is 15, 5 and 10 % of the three capacitors. Magic also places
+7.0 fF between the plates of every unit, which the MIM model's perimeter term
+already holds, so an extracted unit counts 157.1 fF. ``make prototype`` now
+takes the wiring and the extracted unit into account and gives 6, 28 and 20
+units, rounded to even counts for the checkerboards.
+
+The extraction of the resized core (``signoff run signoff/etalif_gyr2.toml``),
+differential, against the prototype value with the wire-load estimates that
+the schematic held before:
+
+=====  ===========  ===========  ===========  =============  ==========
+node   units        wiring p-n   to others    total          against
+       (fF)         (fF)         p / n (fF)   (fF)           target
+=====  ===========  ===========  ===========  =============  ==========
+1      1801         261          356 / 360    2242           -9.4 %
+3      8405         630          415 / 433    9247           +1.0 %
+X      6004         649          686 / 700    6999           -2.5 %
+=====  ===========  ===========  ===========  =============  ==========
+
+The targets are 2473, 9152 and 7181 fF. C1 is 9 % low, because the even
+count moves it in steps of 2 x 314 fF, and 8 units would make it 14 % high.
+
+The channel simulates the extraction with each transistor's fingers joined
+into one device (``make extracted``, by ``layout/merge_fingers.py``). Magic
+extracts every finger as a device, 1192 transistors against the schematic's
+276, which made a test-mode transient 2.7 times as long.
 
 Ports
 -----
@@ -56,33 +125,23 @@ In the channel
 The ladder instantiates the core as ``xl2`` and ties each amplifier output to
 its load-gate line, on a net named after the load-gate port. L4, C5 and the
 load termination stay in the ladder, and L4 is still an ``etalif_gyrator``.
-Flattened, the ladder holds the same devices on the same nets as before,
-except for six wire-load estimates that are no longer in the channel:
 
-==============  ======================  ==========
-capacitor       node                    per side
-==============  ======================  ==========
-cw1p, cw1n      node 1 (ladder)         20 fF
-cw3p, cw3n      node 3 (ladder)         30 fF
-cwxp, cwxn      X2 (L2's gyrator)       20 fF
-==============  ======================  ==========
-
-Note that node 1 and node 3 also run outside the core, to the IF amplifier
-and to L4. That wiring has no estimate in the channel until a level above the
-core is drawn.
+The transconductor's schematic holds no wire-load estimate either, so that
+the drawn core can be compared with it. The cells that are not drawn (L4 and
+the termination) carry their 30 fF a port in ``spice/etalif_gyrator.sp`` and
+``spice/etalif_ladder.sp``. The 10 fF that the schematic placed on each core
+source node has no place outside the cell and is gone. Node 1 and node 3 also
+run outside the core, to the IF amplifier and to L4, and that wiring has no
+estimate until a level above the core is drawn.
 
 The core is a leaf of the channel's configuration ``signoff/etalif.toml``, a
-``[[cell]]`` whose schematic is ``spice/etalif_gyr2.sp`` and whose ``layout``
-is empty for now. Once the Magic view exists, ``layout`` names it, and the
-channel's benches run on the core's extraction (capacitance only) with every
-other cell as its schematic. The command benches (trim, testmode, im3,
-stability) and the calibration list the core in their ``cell`` key, so that
-``$SIGNOFF_NETLIST`` carries it. The ladder does not include the core's file,
-because the sign-off supplies it.
-
-The netlist that the sign-off writes holds ``etalif_gm`` twice, once under
-the core. ngspice prints "redefinition of .subckt etalif_gm, ignored" and
-keeps the first copy, and both copies come from the same netlist.
+``[[cell]]`` with its schematic, its Magic view and the joined extraction.
+Every channel bench runs on the core's extraction (capacitance only) with
+every other cell as its schematic. The command benches list the core in their
+``cell`` key, so that ``$SIGNOFF_NETLIST`` carries it. An extraction is flat
+and its devices are renumbered, so the benches leave the four L2 cells out of
+their device probes (operating-point margins, tail currents, load-current
+splits) and print a note that says so.
 
 Configuration of the core
 -------------------------
@@ -93,9 +152,7 @@ of kind models, which an analog configuration cannot include. Its corners are
 therefore a copy of the three locked ones (tt, ss and ff, with their resistor
 and capacitor corners), and a unit test keeps the two lists equal. The core's
 schematic is listed together with the transconductor's netlist, which it
-instantiates. DRC, LVS and extraction run on ``layout`` once it names the
-core's view. Until then they are not applicable, and the one row is held to
-the schematic.
+instantiates. The row is held to the extraction.
 
 The row is the inductance between nodes 1 and 3 at 1 MHz and code 7. It must
 lie within 5 % of the prototype's L2 of 858.4 uH (``make prototype``), so

@@ -26,6 +26,10 @@ CAP_TRIM = 2.953 / 3.0
 MIM_AREA_F = 2e-15          # cap_mim_m3_1, per um^2 of (w + dw)(l + dw)
 MIM_DW_UM = 0.15
 MIM_UNIT_UM = 8.5           # the one unit of C1, C3 and C_X in the drawn L2 core
+MIM_UNIT_EXTRACTED_F = 157.07e-15   # that unit as Magic extracts it, with its plate fringe
+# Differential capacitance that the extraction of the drawn core adds to each node beyond its units:
+# the arrays' buses and the transconductors' port tracks (first core, 8, 30 and 24 units a half)
+CORE_WIRING_F = {"c1": 364.0e-15, "c3": 458.2e-15, "cx2": 730.5e-15}
 UNITS_CODE7 = 32
 UNITS_CORE = 25
 
@@ -76,16 +80,16 @@ def drawn_sides(result=None):
 
 
 def unit_counts(result=None):
-    """Units per half of C1, C3 and L2's C_X in the drawn core, the cells' own capacitance taken out.
+    """Units per half of C1, C3 and L2's C_X in the drawn core.
 
-    The arrays are checkerboards of the two halves, so each count is even.
+    The cells' own capacitance and the extracted wiring of the core are taken out, and the arrays
+    are checkerboards of the two halves, so each count is even.
     """
-    unit = MIM_AREA_F * (MIM_UNIT_UM + MIM_DW_UM) ** 2
     sides = drawn_sides(result)
     counts = {}
     for name in ("c1", "c3", "cx2"):
-        half = MIM_AREA_F * (sides[name + "side"] + MIM_DW_UM) ** 2
-        counts[name] = 2 * round(half / unit / 2)
+        differential = 2 * MIM_AREA_F * (sides[name + "side"] + MIM_DW_UM) ** 2 - CORE_WIRING_F[name]
+        counts[name] = 2 * round(differential / (2 * MIM_UNIT_EXTRACTED_F) / 2)
     return counts
 
 

@@ -22,13 +22,13 @@ xgm2b vdd vss xp xn n3p n3n vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 cmo2b lg
 
 * CAPACITORS
 * Arrays of one 8.5 um MIM unit (150.1 fF), common-centroid with a dummy ring in the layout. Each
-* array's halves are anti-parallel, so each side sees one top and one bottom plate. The unit counts
-* give each half within 1.3 % of the prototype value less the cells' own capacitance (make
-* prototype): C1 1200.7 fF against 1216.7, C3 4502.8 against 4553.4, C_X 3602.2 against 3555.7.
-xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 m=8
-xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 m=8
-xc3a n3p n3n sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 m=30
-xc3b n3n n3p sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 m=30
-xcxa xp xn sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 m=24
-xcxb xn xp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 m=24
+* array's halves are anti-parallel, so each side sees one top and one bottom plate. The counts are
+* the prototype value less the cells' own capacitance and less what the extraction of the drawn
+* core adds on each node (make prototype), rounded to even counts for the checkerboards.
+xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 m=6
+xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 m=6
+xc3a n3p n3n sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 m=28
+xc3b n3n n3p sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 m=28
+xcxa xp xn sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 m=20
+xcxb xn xp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 m=20
 .ends etalif_gyr2
