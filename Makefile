@@ -10,7 +10,7 @@ CELLS    := etalif_bias etalif_ifa etalif_gm etalif_testosc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAIN_BENCHES := function trim im3 testmode
 
-.PHONY: all deps netlists rtl layout extracted png benches blocks test pytest signoff prototype calibrate crossed clean
+.PHONY: all deps netlists rtl layout extracted png benches blocks flow test pytest signoff prototype calibrate crossed clean
 all: deps netlists rtl layout benches
 
 # Python packages the benches and tests import
@@ -69,6 +69,10 @@ build/rtl/etalif_counter_cosim_model.sp: build/rtl/etalif_counter_cosim.vvp
 
 benches: netlists rtl
 	@for bench in $(MAIN_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# Counter through the kit's OpenROAD flow, into build/flow/
+flow:
+	sh flow/run.sh
 
 # BLOCK DECKS AT EACH CORNER
 # Each deck runs at every corner of the limits file, in build/blocks/DECK_CORNER/.

@@ -353,6 +353,93 @@ In ngspice, with a 16.368 MHz clock and a 3.5 MHz square wave from 6 us after ``
 through 1 kOhm, the cosimulated counter read 109 against 109.48, and ``done`` rose at 29.82 us for
 ``test`` at 1 us. With ``osc`` held low, ``done`` and ``fail`` rose at 41.12 us.
 
+Physical flow
+-------------
+
+``flow/run.sh`` takes ``rtl/etalif_counter.sv`` through the kit's stock OpenROAD-flow-scripts in
+``$FLOW_HOME`` on the sky130hd platform, with the settings in ``flow/config.mk`` and the constraints
+in ``flow/constraint.sdc``. The flow reads the SystemVerilog itself through its slang front end
+(``SYNTH_HDL_FRONTEND = slang``, which calls Yosys ``read_slang``), so no converted Verilog is kept.
+Every output goes to ``build/flow/`` (the flow's ``WORK_HOME``), which the script empties before each
+run. ``make flow`` runs the script, and so does the ``counter_flow`` bench of ``signoff/etalif.toml``.
+The flow uses two threads, or ``FLOW_CORES`` if it is set.
+
+Yosys maps the falling-edge counter onto negative-edge flops (``dfrtn_1``), so ``~osc`` leaves no
+gate in the clock path, and both halves hang on one clock tree. The halves share no path, so the
+duty cycle of ``osc`` does not enter the timing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock or port
+     - Constraint
+   * - ``clk``
+     - 61.1 ns (16.368 MHz)
+   * - ``osc``
+     - 25 ns (40 MHz, the fastest oscillation of the self-checking testbench)
+   * - ``clk`` and ``osc``
+     - asynchronous clock groups
+   * - ``rst_n``, ``test``
+     - input delay 12 ns from ``clk``, driven by ``buf_2``
+   * - ``count[8:0]``, ``done``, ``overflow``, ``fail``
+     - output delay 12 ns to ``clk``, 10 fF load
+
+The clock groups cut every path between the domains. Each crossing goes through a two-flop
+synchroniser, and the count is captured while the oscillation domain is still (see Window and
+clock-domain crossing). The input delay on ``rst_n`` assumes that the reset is released from the
+reference clock outside the counter, because the reference domain has no reset synchroniser of its
+own.
+
+The flow repairs at its slow and fast corners (``CORNERS = slow fast``) with the kit's
+``ss_100C_1v60`` and ``ff_n40C_1v95`` Liberty, a hold margin of 0.2 ns and a setup margin of 0.5 ns.
+The die follows from a core utilisation of 20 %, with a placement density of 0.40.
+
+The figures are then taken from the routed result. ``flow/slack.tcl`` reads ``6_final.odb``,
+``6_final.sdc`` and the flow's OpenRCX extraction ``6_final.spef`` in one OpenROAD session for each
+corner, with that corner's Liberty alone, propagated clocks and ``set_timing_derate -early 0.95
+-late 1.05``. The script prints the worst setup and hold slack over both corners, and the detailed
+router's final count (``detailedroute__route__drc_errors`` in ``5_2_route.json``) as
+``route_violations``. Note that the extraction uses the kit's nominal RC rules at both corners. A
+failed step, a missing figure or a figure printed twice makes the script exit with status 1.
+
+Results
+~~~~~~~
+
+These are the figures of ``signoff sim signoff/etalif.toml counter_flow``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ss_100C_1v60``
+     - ``ff_n40C_1v95``
+     - Limit
+   * - worst setup slack (ns)
+     - 21.664
+     - 23.897
+     - at least 0
+   * - worst hold slack (ns)
+     - 0.677
+     - 0.208
+     - at least 0
+   * - router violations
+     - 0
+     -
+     - 0
+
+- The worst setup path runs inside the falling-edge counter (``fall_edges.count[1]`` to
+  ``count[3]``) and uses 3.4 ns of the 25 ns ``osc`` period at ``ss_100C_1v60``. The worst path of
+  the reference domain has 46.98 ns of slack.
+- The worst hold paths are the first stages of the synchronisers (``toggle_sync`` and
+  ``clear_sync``), which have no logic between the flops.
+- The detailed router cleared 137, 35 and 23 violations in its first three passes and ended with 0.
+- The die is 136.8 um x 136.8 um (18717 um2). It holds 362 cells besides 225 tap cells and the
+  fill, among them 69 flops (53 ``dfrtp_1``, 13 ``dfrtn_1`` and 3 ``dfstp_1``). The cells and taps
+  cover 4293 um2, 24.5 % of the core.
+- Two runs of the bench on two threads took 4 min 34 s and 3 min 58 s of wall time, and 7.0 and 6.0
+  CPU-minutes. Pin access in global and detailed routing takes most of it (63 s and 104 s in the
+  first run).
+
 Problems met
 ------------
 
@@ -368,3 +455,8 @@ Problems met
   so the path cannot come from the environment.
 - In an ngspice control block, ``>`` inside ``let`` is read as an output redirection. The deck
   compares with ``gt``.
+- OpenSTA's ``sta::worst_slack_cmd`` returns seconds. Printed with ``%.3f``, every slack of the
+  first flow run read 0.000, so ``flow/slack.tcl`` converts with ``sta::format_time``.
+- bash does not carry ``set -e`` into a command substitution (dash does). A test of the report
+  under bash with a missing slack printed 0.000, so ``flow/run.sh`` checks each substitution with
+  ``|| exit 1`` and fails in either shell.

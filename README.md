@@ -49,7 +49,8 @@ and there is no model yet. That run took 18.4 minutes on eight cores and 98.8 CP
 | phase margin, node 1 (IF amplifier common-mode loop with L2 gm2a) (deg) | at least 45 | 121.0 | 116.8 | 124.4 | stability | met on the schematic |
 | bias start-up, 1 us / 1 ms supply ramp (us) | at most 10 | 4.15 / 0 | 4.75 / 0 | 3.53 / 0 | startup | met on the schematic |
 | counter bench failures, unknown outputs after reset | 0 | 0, 0 | | | counter_rtl | met |
-| model against transistors, SFDR, counter slack and routing | | | | | | not built |
+| counter worst setup and hold slack (ns), router violations | at least 0, at least 0, 0 | 21.664, 0.208, 0 | | | counter_flow | met at the flow's own slow and fast Liberty corners (`signoff sim`, see `doc/counter.rst`) |
+| model against transistors, SFDR | | | | | | not built |
 
 The trim bench also prints, without a limit, the smallest V_DS - V_DSAT of each group of devices at
 the operating point (tails 96, 99 and 84 mV at tt, ss and ff), the noise of the mismatch samples
@@ -74,13 +75,15 @@ Two commands set up and run everything on a machine with the kit's tools:
 
 The project needs `signoff`, the sign-off command installed on the machine. Only its last line,
 `SIGNOFF PASS`, signs the design off; `SIGNOFF OPEN` means that every failure stands in
-`signoff/pending`. It also needs ngspice, xschem, Icarus Verilog, Yosys and the sky130A kit in
-`$PDK_ROOT`, all of which the machine provides.
+`signoff/pending`. It also needs ngspice, xschem, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout and the sky130A kit in `$PDK_ROOT`, all of which the
+machine provides.
 
 Other targets: `make blocks` runs the block decks in `benches/blocks/` at the corners of the
 limits file; `make prototype` prints the ladder's sized values; `make calibrate` measures the trim
 constants (the edge at every code, rho and the slice exponent) at tt; `make crossed` runs the trim
-and IM3 benches at the two corners that cross the passives against the transistors.
+and IM3 benches at the two corners that cross the passives against the transistors. `make flow` takes
+the counter through the OpenROAD flow into `build/flow/` and prints its slack and router violations.
 
 ## Pins
 
@@ -102,6 +105,7 @@ and IM3 benches at the two corners that cross the passives against the transisto
 | `xschem/` | leaf cells `etalif_bias`, `etalif_ifa`, `etalif_gm`, `etalif_testosc`, each a wired schematic with its symbol |
 | `spice/` | the L2 core `etalif_gyr2` (the leaf that is drawn), hand-written levels `etalif_gyrator`, `etalif_ladder`, `etalif_channel`, and the counter's d_cosim wrapper |
 | `rtl/` | `etalif_counter.sv`, its d_cosim wrapper and testbenches |
+| `flow/` | the counter's OpenROAD flow script, its settings, constraints and timing script |
 | `etalif/` | `prototype.py` (ladder from the prototype), `measure.py`, `trim.py`, `blocks.py` (block decks at the corners), and the bench runs |
 | `benches/` | sign-off benches and `blocks/`, the block decks |
 | `signoff/` | the channel's configuration, the L2 core's (kind analog), the copy of the locked limits, and `pending` |
