@@ -57,8 +57,10 @@ shows it (``make png``, by ``layout/render.py``).
   whose plates are tied to vss. The count is trimmed by a hole of dummy units
   in the middle (2 x 2 in C1 and C3, 2 x 4 in C_X), which holds as many units
   of one half as of the other in point-symmetric pairs, so both centroids stay
-  at the array's centre. The plates of the hole's units are joined and float,
-  as no vss wire can reach them.
+  at the array's centre. No vss wire reaches inside an array, so each hole
+  unit has its plates joined and tied to the bus below it, half of them to p
+  and half to n. An earlier version left them floating, and the channel's
+  operating point then needed gmin stepping on those nets.
 
 ``signoff run signoff/etalif_gyr2.toml`` runs DRC (the kit's KLayout deck and
 Magic's full rules), LVS against ``spice/etalif_gyr2.sp`` with the
@@ -96,10 +98,19 @@ X      6004         649          686 / 700    6999           -2.5 %
 The targets are 2473, 9152 and 7181 fF. C1 is 9 % low, because the even
 count moves it in steps of 2 x 314 fF, and 8 units would make it 14 % high.
 
-The channel simulates the extraction with each transistor's fingers joined
-into one device (``make extracted``, by ``layout/merge_fingers.py``). Magic
-extracts every finger as a device, 1192 transistors against the schematic's
-276, which made a test-mode transient 2.7 times as long.
+The channel simulates the sign-off's own extraction (``signoff extract``)
+with two reductions, made by ``layout/merge_fingers.py`` (``make extracted``):
+
+- Each transistor's fingers are joined into one device with its finger
+  count, total width and summed junction areas, as the schematic draws it.
+  Magic extracts every finger as a device, 1192 transistors against the
+  schematic's 276.
+- Each coupling under 1 fF (4359 of 5538 capacitors, 4.6 % of the core's
+  capacitance) is moved to ground on both of its nets, so every net keeps its
+  total capacitance.
+
+With the core's plain extraction a test-mode transient at tt took 2.7 times
+as long as on the schematic, which the time budget of CI cannot hold.
 
 Ports
 -----

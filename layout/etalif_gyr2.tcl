@@ -1030,8 +1030,9 @@ proc draw_unit {side} {
 # other, swapping from channel to channel, so p and n never run side by side and each net
 # gets the same length of bus.
 # A centred hole of hole_rows x hole_columns dummies trims the count and keeps both centroids,
-# because the hole takes as many A as B units, in point-symmetric pairs. Its dummies have their
-# plates joined and float, as nothing can reach them inside the array.
+# because the hole takes as many A as B units, in point-symmetric pairs. No vss wire reaches
+# inside the array, so each hole dummy has its plates joined and tied to the bus below it, half
+# of them to p and half to n.
 proc cap_array {name units_per_half rows columns {hole_rows 0} {hole_columns 0}} {
     global unit_bottom unit_capm unit_plate unit_contact unit_metal4
     if {$rows * $columns - $hole_rows * $hole_columns != 2 * $units_per_half || $rows % 2 || $columns % 2
@@ -1129,12 +1130,17 @@ proc cap_array {name units_per_half rows columns {hole_rows 0} {hole_columns 0}}
         for {set column 1} {$column <= $columns} {incr column} {
             set x [expr {$column * $pitch_x}]
             set y [expr {$row * $pitch_y}]
+            set side [expr {$column <= $columns / 2 ? "left" : "right"}]
             if {$row >= $hole_row0 && $row < $hole_row0 + $hole_rows
                 && $column >= $hole_column0 && $column < $hole_column0 + $hole_columns} {
                 rect m4 [expr {$x + $plate_x1}] [expr {$y + $metal4_y1}] [expr {$x + $strip_x2}] [expr {$y + $metal4_y2}]
+                set top_end [expr {$y - $pitch_y / 2.0 - $half_bus}]
+                rect m4 [expr {$x + $plate_x - $half_wide}] [expr {$y + $capm_y1 + 1.0}] [expr {$x + $plate_x + $half_wide}] $top_end
+                foreach offset {-1.0 0.0 1.0} {
+                    via3_at [expr {$x + $plate_x + $offset}] [expr {$top_end + $half_bus}]
+                }
                 continue
             }
-            set side [expr {$column <= $columns / 2 ? "left" : "right"}]
             set top_net [expr {($row + $column) % 2 ? "n" : "p"}]
             if {$net_at($row,$side) eq $top_net} {
                 set top_end [expr {$y - $pitch_y / 2.0 - $half_bus}]
