@@ -85,7 +85,7 @@ prototype:
 	$(PYTHON) -m etalif.prototype
 
 # Trim constants of etalif.trim (rho and the slice exponent), taken at tt
-calibrate: netlists
+calibrate: netlists rtl layout extracted
 	$(SIGNOFF) sim benches/calibrate.toml calibrate --corner tt --out build/calibrate
 
 # Channel benches at the two corners that cross the passives against the transistors
@@ -98,9 +98,19 @@ crossed: netlists rtl
 pytest: deps netlists rtl
 	$(PYTHON) -m pytest -q
 
-# every configuration in signoff/, the channel's and the L2 core's
+# EVERY CONFIGURATION IN SIGNOFF/
+# The configurations run side by side, because the channel's last long runs leave most cores idle.
+# Each one's output is kept and printed whole once all have ended, so no two verdicts interleave.
 signoff: netlists rtl layout extracted
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
+	@mkdir -p build/signoff; status=0; \
+	for config in $(CONFIGS); do \
+		( $(SIGNOFF) run $$config -j $(JOBS) >build/signoff/$$(basename $$config .toml).out 2>&1; \
+		  echo $$? >build/signoff/$$(basename $$config .toml).status ) & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); cat build/signoff/$$name.out; \
+		[ "$$(cat build/signoff/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 test: pytest signoff
 
