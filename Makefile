@@ -10,12 +10,12 @@ CELLS    := etalif_bias etalif_ifa etalif_gm etalif_testosc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAIN_BENCHES := function trim im3 testmode
 
-.PHONY: all deps netlists rtl layout extracted png benches blocks flow test pytest signoff prototype calibrate crossed clean
+.PHONY: all deps netlists rtl layout extracted png benches blocks flow test pytest signoff prototype calibrate crossed datasheet plots clean
 all: deps netlists rtl layout benches
 
 # Python packages the benches and tests import
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 
 netlists: $(NETLISTS)
 
@@ -53,7 +53,7 @@ $(EXTRACTED): $(LAYOUT) spice/etalif_gyr2.sp layout/merge_fingers.py $(NETLISTS)
 
 # picture of the drawn core for the design note
 png: layout
-	$(PYTHON_EXE) layout/render.py build/layout/etalif_gyr2.gds doc/etalif_gyr2.png
+	$(PYTHON) layout/render.py build/layout/etalif_gyr2.gds doc/etalif_gyr2.png
 
 RTL := rtl/etalif_counter.sv rtl/etalif_counter_cosim.sv
 rtl: build/rtl/etalif_counter_cosim_model.sp
@@ -94,6 +94,19 @@ crossed: netlists rtl
 	@status=0; for corner in $(CROSSED_CORNERS); do for bench in trim im3; do \
 		$(SIGNOFF) sim benches/crossed.toml $$bench --corner $$corner --out build/crossed/$${bench}_$$corner || status=1; \
 	done; done; exit $$status
+
+# DATASHEET
+# The bench runs outside CI, at tt on the extracted L2 core. The plots read its folder and a
+# sign-off run's, and name the given commit in every title.
+SIGNOFF_RUN   := build/signoff/etalif/spec
+DATASHEET_RUN := build/datasheet/spec/datasheet/tt
+RUN_COMMIT     = $(shell git rev-parse --short HEAD)
+
+datasheet: netlists extracted
+	$(SIGNOFF) sim benches/datasheet.toml datasheet --corner tt --out build/datasheet
+
+plots:
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots.py --signoff $(SIGNOFF_RUN) --datasheet $(DATASHEET_RUN) --commit $(RUN_COMMIT)
 
 pytest: deps netlists rtl
 	$(PYTHON) -m pytest -q

@@ -18,6 +18,9 @@ Python procedure turns the count into the trim word.
 
 ## Results
 
+The datasheet `doc/datasheet.rst` has the figures of a later sign-off run (commit b3b0510, on the
+extracted L2 core) and the main curves.
+
 The cells were rebuilt for dynamic range at Rt = 10 kohm (see `doc/design.rst`). Rows that are not
 met stand in `signoff/pending` with their figures.
 
@@ -79,11 +82,14 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout and the sky130A kit in `$PDK_ROOT`, all of which the
 machine provides.
 
-Other targets: `make blocks` runs the block decks in `benches/blocks/` at the corners of the
-limits file; `make prototype` prints the ladder's sized values; `make calibrate` measures the trim
+Other targets: `make blocks` runs the block decks in `benches/blocks/` at the corners of the limits
+file; `make prototype` prints the ladder's sized values; `make calibrate` measures the trim
 constants (the edge at every code, rho and the slice exponent) at tt; `make crossed` runs the trim
-and IM3 benches at the two corners that cross the passives against the transistors. `make flow` takes
-the counter through the OpenROAD flow into `build/flow/` and prints its slack and router violations.
+and IM3 benches at the two corners that cross the passives against the transistors. `make datasheet`
+runs the datasheet's own bench (the edge at every code and the noise density, at tt on the extracted
+core), and `make plots` draws the datasheet's curves into `doc/` from that run and a sign-off run.
+`make flow` takes the counter through the OpenROAD flow into `build/flow/` and prints its slack and
+router violations.
 
 ## Pins
 
@@ -109,5 +115,5 @@ the counter through the OpenROAD flow into `build/flow/` and prints its slack an
 | `etalif/` | `prototype.py` (ladder from the prototype), `measure.py`, `trim.py`, `blocks.py` (block decks at the corners), and the bench runs |
 | `benches/` | sign-off benches and `blocks/`, the block decks |
 | `signoff/` | the channel's configuration, the L2 core's (kind analog), the copy of the locked limits, and `pending` |
-| `doc/` | design notes, the review table and the notes on design failures |
+| `doc/` | design notes, the datasheet and its plot script, the review table and the notes on design failures |
 | `tests/` | pytest cases; inputs the project writes are in `tests/cases/` |
