@@ -370,6 +370,18 @@ proc gm::slice {n x0 wtail lres} {
 # Same rows as the slices: replica resistor, p-channel row, sense and
 # reference pairs, Rcm, n-channel bias row.
 
+# Devices side by side from x, 1 um apart, each spec {w l nf {source drain gate}}
+proc gm::device_row {type x row specs} {
+    set devices {}
+    foreach spec $specs {
+        lassign $spec w l nf nets
+        set width [mos_width $l $nf]
+        lappend devices [mos $type $w $l $nf [expr {$x + $width / 2.0}] $row $nets 1]
+        set x [expr {$x + $width + 1.0}]
+    }
+    return $devices
+}
+
 proc gm::amplifier {x0} {
     set right $x0
 
@@ -377,20 +389,13 @@ proc gm::amplifier {x0} {
     set right [expr {max($right, [chain 1 80 5 [expr {$x0 + 1.0}] 2.2 1 replica vdd] + 1.0)}]
 
     # p-channel row, vdd well
-    set x [expr {$x0 + 2.5}]
-    set devices {}
-    foreach spec {
+    set devices [device_row pfet [expr {$x0 + 2.5}] 2 {
         {4 2 1 {vdd tail_fold tail_fold}}
         {4 2 1 {vdd vtail tail_fold}}
         {5 1 4 {vdd error error}}
         {5 1 4 {vdd fold error}}
         {0.42 20 1 {vdd tail_off vss}}
-    } {
-        lassign $spec w l nf nets
-        set width [mos_width $l $nf]
-        lappend devices [mos pfet $w $l $nf [expr {$x + $width / 2.0}] 2 $nets 1]
-        set x [expr {$x + $width + 1.0}]
-    }
+    }]
     set dy0 [tcl::mathfunc::min {*}[lmap d $devices {lindex $d 3}]]
     set dy1 [tcl::mathfunc::max {*}[lmap d $devices {lindex $d 4}]]
     set wx0 [lindex $devices 0 1]
@@ -435,9 +440,7 @@ proc gm::amplifier {x0} {
     set right [expr {max($right, $x)}]
 
     # n-channel bias row
-    set x [expr {$x0 + 3.0}]
-    set devices {}
-    foreach spec {
+    set devices [device_row nfet [expr {$x0 + 3.0}] 5 {
         {6.3 2 1 {vss sense_p vtail}}
         {6.3 2 1 {vss reference_p vtail}}
         {6.3 2 1 {vss reference_n vtail}}
@@ -448,12 +451,7 @@ proc gm::amplifier {x0} {
         {1 0.15 1 {vss vtail tail_off}}
         {2 2 1 {vss fold fold}}
         {2 2 1 {vss cmo fold}}
-    } {
-        lassign $spec w l nf nets
-        set width [mos_width $l $nf]
-        lappend devices [mos nfet $w $l $nf [expr {$x + $width / 2.0}] 5 $nets 1]
-        set x [expr {$x + $width + 1.0}]
-    }
+    }]
     set dy1 [tcl::mathfunc::max {*}[lmap d $devices {lindex $d 4}]]
     lassign [lindex $devices 0] - wx0 - ey0 ey1
     lassign [lindex $devices end] - - wx1 fy0 fy1
