@@ -78,7 +78,7 @@ Two commands set up and run everything on a machine with the kit's tools:
 
 The project needs `signoff`, the sign-off command installed on the machine. Only its last line,
 `SIGNOFF PASS`, signs the design off; `SIGNOFF OPEN` means that every failure stands in
-`signoff/pending`. It also needs ngspice, xschem, Icarus Verilog, Yosys, OpenROAD with
+`signoff/pending`. It also needs ngspice, xschem, Icarus Verilog, Yosys, Magic, netgen, OpenROAD with
 OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout and the sky130A kit in `$PDK_ROOT`, all of which the
 machine provides.
 
@@ -89,7 +89,8 @@ and IM3 benches at the two corners that cross the passives against the transisto
 runs the datasheet's own bench (the edge at every code and the noise density, at tt on the extracted
 core), and `make plots` draws the datasheet's curves into `doc/` from that run and a sign-off run.
 `make flow` takes the counter through the OpenROAD flow into `build/flow/` and prints its slack and
-router violations.
+router violations. `make layout` draws the L2 core into `build/layout/`, `make extracted` joins the
+fingers of its extraction for the channel's benches, and `make png` renders its picture.
 
 ## Pins
 
@@ -111,6 +112,7 @@ router violations.
 | `xschem/` | leaf cells `etalif_bias`, `etalif_ifa`, `etalif_gm`, `etalif_testosc`, each a wired schematic with its symbol |
 | `spice/` | the L2 core `etalif_gyr2` (the leaf that is drawn), hand-written levels `etalif_gyrator`, `etalif_ladder`, `etalif_channel`, and the counter's d_cosim wrapper |
 | `rtl/` | `etalif_counter.sv`, its d_cosim wrapper and testbenches |
+| `layout/` | the Magic script that draws the L2 core, the finger-joining step for its extraction, and the script that renders `doc/etalif_gyr2.png` |
 | `flow/` | the counter's OpenROAD flow script, its settings, constraints and timing script |
 | `etalif/` | `prototype.py` (ladder from the prototype), `measure.py`, `trim.py`, `blocks.py` (block decks at the corners), and the bench runs |
 | `benches/` | sign-off benches and `blocks/`, the block decks |
