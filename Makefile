@@ -10,8 +10,8 @@ CELLS    := etalif_bias etalif_ifa etalif_gm etalif_testosc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAIN_BENCHES := function trim im3 testmode
 
-.PHONY: all deps netlists rtl layout extracted png benches blocks flow test pytest signoff prototype calibrate crossed datasheet plots clean
-all: deps netlists rtl layout benches
+.PHONY: all deps netlists rtl layout extracted png model benches blocks flow test pytest signoff prototype calibrate crossed datasheet plots model-im3 model-temperature clean
+all: deps netlists rtl layout model benches
 
 # Python packages the benches and tests import
 deps:
@@ -67,7 +67,23 @@ build/rtl/etalif_counter_cosim_model.sp: build/rtl/etalif_counter_cosim.vvp
 	@case "$(CURDIR)" in *[A-Z]*) echo "d_cosim cannot load from $(CURDIR): ngspice lowercases the path"; exit 1;; esac
 	echo '.model etalif_counter_cosim_vvp d_cosim simulation="ivlng" sim_args=["$(CURDIR)/$<"]' >$@
 
-benches: netlists rtl
+# VERILOG-A MODEL
+# signoff/etalif.toml loads the compiled model into every ngspice run, so each target that runs the
+# sign-off builds it first.
+model: build/model/etalif_gm.osdi
+
+build/model/etalif_gm.osdi: model/etalif_gm.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# Records on the model, too long for CI
+model-im3: netlists extracted model
+	$(SIGNOFF) sim benches/model.toml model_im3 --corner tt --out build/model/im3
+
+model-temperature: netlists extracted model
+	$(SIGNOFF) sim benches/model.toml model_temperature --corner tt --out build/model/temperature
+
+benches: netlists rtl model
 	@for bench in $(MAIN_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # Counter through the kit's OpenROAD flow, into build/flow/
@@ -90,7 +106,7 @@ calibrate: netlists rtl layout extracted
 
 # Channel benches at the two corners that cross the passives against the transistors
 CROSSED_CORNERS := ss_rclow ff_rchigh
-crossed: netlists rtl
+crossed: netlists rtl model
 	@status=0; for corner in $(CROSSED_CORNERS); do for bench in trim im3; do \
 		$(SIGNOFF) sim benches/crossed.toml $$bench --corner $$corner --out build/crossed/$${bench}_$$corner || status=1; \
 	done; done; exit $$status
@@ -102,7 +118,7 @@ SIGNOFF_RUN   := build/signoff/etalif/spec
 DATASHEET_RUN := build/datasheet/spec/datasheet/tt
 RUN_COMMIT     = $(shell git rev-parse --short HEAD)
 
-datasheet: netlists extracted
+datasheet: netlists extracted model
 	$(SIGNOFF) sim benches/datasheet.toml datasheet --corner tt --out build/datasheet
 
 plots:
@@ -114,7 +130,7 @@ pytest: deps netlists rtl
 # EVERY CONFIGURATION IN SIGNOFF/
 # The configurations run side by side, because the channel's last long runs leave most cores idle.
 # Each one's output is kept and printed whole once all have ended, so no two verdicts interleave.
-signoff: netlists rtl layout extracted
+signoff: netlists rtl layout extracted model
 	@mkdir -p build/signoff; status=0; \
 	for config in $(CONFIGS); do \
 		( $(SIGNOFF) run $$config -j $(JOBS) >build/signoff/$$(basename $$config .toml).out 2>&1; \

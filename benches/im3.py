@@ -1,39 +1,10 @@
 """Trim by an AC search at 27 C and 1.8 V, then the two-tone test at the corner."""
 
-from etalif import channel, measure, prototype, trim
-
-
-def search_code():
-    """The code whose AC edge lies nearest the target.
-
-    The slice law predicts the code from the edge at code 7, and the search then walks to
-    whichever neighbour lies nearer until the best code has both neighbours measured. The edge
-    rises with the code, so that local best is the best of all sixteen.
-    """
-    edges = {}
-
-    def measure_codes(codes):
-        codes = [code for code in codes if code in trim.CODES and code not in edges]
-        if codes:
-            response = channel.ac("im3_search_%d" % len(edges), codes, at_production=True)
-            edges.update({code: measure.edge_hz(freq, h) for code, (freq, h) in response.items()})
-
-    def error(code):
-        return abs(edges[code] - prototype.EDGE_HZ)
-
-    measure_codes([7])
-    guess = trim.nearest_code(edges[7])
-    measure_codes([guess - 1, guess, guess + 1])
-    while True:
-        best = min(edges, key=error)
-        missing = [code for code in (best - 1, best + 1) if code in trim.CODES and code not in edges]
-        if not missing:
-            return best, edges
-        measure_codes(missing)
+from etalif import channel, prototype
 
 
 def main():
-    code, edges = search_code()
+    code, edges = channel.search_code()
     dbc, tones, third, peaks, cells = channel.twotone("im3_twotone", code, prototype.TONE_PEAK)
 
     # peak signal current over tail current, both simulated, each cell on its p side

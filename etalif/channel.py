@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from etalif import measure, sim, trim
+from etalif import measure, prototype, sim, trim
 
 REFERENCE_HZ = trim.CLOCK_HZ
 WINDOW_CYCLES = trim.WINDOW_CYCLES
@@ -341,6 +341,36 @@ wrdata {name}_wave.txt {' '.join(NODES)} {pair_names}
         cells[cell] = (tail, float(np.max(np.abs(pair - np.mean(pair)))))
     dbc, tones, third = measure.im3_dbc(t, columns["v5"], f1, f2, start=start)
     return dbc, tones, third, peaks, cells
+
+
+# TRIM SEARCH
+def search_code(name="im3_search"):
+    """The code whose AC edge lies nearest the target, and the edge at each code it measured.
+
+    The slice law predicts the code from the edge at code 7, and the search then walks to
+    whichever neighbour lies nearer until the best code has both neighbours measured. The edge
+    rises with the code, so that local best is the best of all sixteen.
+    """
+    edges = {}
+
+    def measure_codes(codes):
+        codes = [code for code in codes if code in trim.CODES and code not in edges]
+        if codes:
+            response = ac("%s_%d" % (name, len(edges)), codes, at_production=True)
+            edges.update({code: measure.edge_hz(freq, h) for code, (freq, h) in response.items()})
+
+    def error(code):
+        return abs(edges[code] - prototype.EDGE_HZ)
+
+    measure_codes([7])
+    guess = trim.nearest_code(edges[7])
+    measure_codes([guess - 1, guess, guess + 1])
+    while True:
+        best = min(edges, key=error)
+        missing = [code for code in (best - 1, best + 1) if code in trim.CODES and code not in edges]
+        if not missing:
+            return best, edges
+        measure_codes(missing)
 
 
 def edge_figures(freq, h):

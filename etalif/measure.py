@@ -200,3 +200,31 @@ def noise_contributors(listing, gain):
         raise MeasureError("no device noise in the listing")
     ranked = sorted(power.items(), key=lambda item: item[1], reverse=True)
     return [(device, math.sqrt(value) / gain * 1e9) for device, value in ranked]
+
+
+# DYNAMIC RANGE
+def sfdr_db(levels, tones, products, noise_power):
+    """Peak SFDR: the tone over the third-order product where the product's power equals the noise's.
+
+    levels are the input levels of a two-tone sweep, rising; tones and products are the output
+    peak amplitudes at each, and noise_power is the output noise in the band (V^2). Both curves
+    are interpolated on log axes between the two levels that bracket the crossing.
+    """
+    levels, tones = _checked(levels, tones)
+    _, products = _checked(levels, products)
+    if not (math.isfinite(noise_power) and noise_power > 0):
+        raise MeasureError("noise power must be positive")
+    if np.any(levels <= 0) or np.any(tones <= 0) or np.any(products <= 0):
+        raise MeasureError("levels, tones and products must be positive")
+    excess = 10 * np.log10(products ** 2 / 2 / noise_power)
+    above = np.nonzero(excess >= 0)[0]
+    if above.size == 0 or above[0] == 0:
+        raise MeasureError("the sweep does not bracket the level where the products reach the noise")
+    high = above[0]
+    low = high - 1
+    x = np.log10(levels)
+    fraction = -excess[low] / (excess[high] - excess[low])
+    crossing = x[low] + fraction * (x[high] - x[low])
+    tone = np.interp(crossing, x, np.log10(tones))
+    product = np.interp(crossing, x, np.log10(products))
+    return 20 * (tone - product)

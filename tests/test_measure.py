@@ -205,3 +205,49 @@ def test_contributors_of_an_empty_listing_fail():
 def test_contributors_of_a_garbled_listing_fail():
     with pytest.raises(measure.MeasureError):
         measure.noise_contributors(LISTING.replace("= 6.0e-08\nonoise_r", "= six\nonoise_r"), gain=3.0)
+
+
+# SFDR
+LEVELS = np.array([0.005, 0.01, 0.02, 0.04, 0.08])
+
+
+def cubic_sweep(gain, k3, levels=LEVELS):
+    return gain * levels, k3 * levels ** 3
+
+
+def expected_sfdr(gain, k3, noise_power):
+    crossing = (math.sqrt(2 * noise_power) / k3) ** (1 / 3)
+    return 20 * math.log10(gain / (k3 * crossing ** 2))
+
+
+@pytest.mark.parametrize("noise_power", [1e-9, 5e-9])
+def test_sfdr_of_a_cubic_sweep(noise_power):
+    tones, products = cubic_sweep(3.0, 2.0)
+    assert measure.sfdr_db(LEVELS, tones, products, noise_power) == pytest.approx(
+        expected_sfdr(3.0, 2.0, noise_power), abs=0.01)
+
+
+def test_sfdr_falls_by_a_third_of_the_noise_rise():
+    tones, products = cubic_sweep(3.0, 2.0)
+    low = measure.sfdr_db(LEVELS, tones, products, 1e-9)
+    high = measure.sfdr_db(LEVELS, tones, products, 8e-9)
+    assert low - high == pytest.approx(2 / 3 * 10 * math.log10(8), abs=0.01)
+
+
+def test_sfdr_outside_the_sweep_fails():
+    tones, products = cubic_sweep(3.0, 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.sfdr_db(LEVELS, tones, products, 1e-15)
+    with pytest.raises(measure.MeasureError):
+        measure.sfdr_db(LEVELS, tones, products, 1e-3)
+
+
+def test_sfdr_of_a_garbled_sweep_fails():
+    tones, products = cubic_sweep(3.0, 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.sfdr_db(LEVELS[::-1], tones[::-1], products[::-1], 1e-9)
+    products[2] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.sfdr_db(LEVELS, tones, products, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.sfdr_db(LEVELS, tones, products[:3], 1e-9)

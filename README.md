@@ -28,8 +28,10 @@ The figures below come from one `.ci/run` on a clean clone of commit e9590f4 (`s
 signoff/etalif.toml -j 8`) on the schematics at the three corners of the lock (tt 1.8 V 27 C; ss
 1.7 V -40 C with resistors and capacitors high; ff 1.9 V 85 C with both low), with five mismatch
 samples for the edge. The bench that printed each is named; `signoff sim signoff/etalif.toml BENCH
---corner tt` repeats one corner. Nothing is drawn yet, so no figure comes from an extracted layout,
-and there is no model yet. That run took 18.4 minutes on eight cores and 98.8 CPU-minutes.
+--corner tt` repeats one corner. Nothing was drawn then, so no figure in it comes from an extracted
+layout. That run took 18.4 minutes on eight cores and 98.8 CPU-minutes. The two model rows came
+later, from `signoff sim signoff/etalif.toml model --corner CORNER` at each corner with the L2 core
+drawn and extracted (see `doc/model.rst`).
 
 | figure | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
@@ -53,7 +55,8 @@ and there is no model yet. That run took 18.4 minutes on eight cores and 98.8 CP
 | bias start-up, 1 us / 1 ms supply ramp (us) | at most 10 | 4.15 / 0 | 4.75 / 0 | 3.53 / 0 | startup | met on the schematic |
 | counter bench failures, unknown outputs after reset | 0 | 0, 0 | | | counter_rtl | met |
 | counter worst setup and hold slack (ns), router violations | at least 0, at least 0, 0 | 21.664, 0.208, 0 | | | counter_flow | met at the flow's own slow and fast Liberty corners (`signoff sim`, see `doc/counter.rst`) |
-| model against transistors, SFDR | | | | | | not built |
+| model against transistors, -3 dB edge (%) | at most 3 | 1.24 | 1.98 | 0.16 | model | met with the extracted L2 core |
+| peak SFDR in 2 MHz, on the model (dB) | at least 56, stretch | 58.0 | 59.0 | 57.5 | model | met on the model, which is optimistic on IM3 (`doc/model.rst`) |
 
 The trim bench also prints, without a limit, the smallest V_DS - V_DSAT of each group of devices at
 the operating point (tails 96, 99 and 84 mV at tt, ss and ff), the noise of the mismatch samples
@@ -71,14 +74,14 @@ Two commands set up and run everything on a machine with the kit's tools:
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages, netlists the cells, compiles the counter and runs the main benches at typical |
+| `make` | installs the Python packages, netlists the cells, compiles the counter and the Verilog-A model and runs the main benches at typical |
 | `make test` | runs pytest, then `signoff run CONFIG -j $(nproc)` whole on each configuration in `signoff/` (the channel's `etalif.toml` and the L2 core's `etalif_gyr2.toml`) |
 
 `.ci/run` checks the tools, prints `signoff/pending`, calls `make test` and ends with the CPU-minutes and wall time it used.
 
 The project needs `signoff`, the sign-off command installed on the machine. Only its last line,
 `SIGNOFF PASS`, signs the design off; `SIGNOFF OPEN` means that every failure stands in
-`signoff/pending`. It also needs ngspice, xschem, Icarus Verilog, Yosys, Magic, netgen, OpenROAD with
+`signoff/pending`. It also needs ngspice, xschem, Icarus Verilog, Yosys, OpenVAF, Magic, netgen, OpenROAD with
 OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout and the sky130A kit in `$PDK_ROOT`, all of which the
 machine provides.
 
@@ -90,7 +93,9 @@ runs the datasheet's own bench (the edge at every code and the noise density, at
 core), and `make plots` draws the datasheet's curves into `doc/` from that run and a sign-off run.
 `make flow` takes the counter through the OpenROAD flow into `build/flow/` and prints its slack and
 router violations. `make layout` draws the L2 core into `build/layout/`, `make extracted` joins the
-fingers of its extraction for the channel's benches, and `make png` renders its picture.
+fingers of its extraction for the channel's benches, and `make png` renders its picture. `make model`
+compiles the Verilog-A transconductor, and `make model-im3` and `make model-temperature` record IM3
+against level and the edge against temperature on the model (`doc/model.rst`).
 
 ## Pins
 
@@ -112,9 +117,10 @@ fingers of its extraction for the channel's benches, and `make png` renders its 
 | `xschem/` | leaf cells `etalif_bias`, `etalif_ifa`, `etalif_gm`, `etalif_testosc`, each a wired schematic with its symbol |
 | `spice/` | the L2 core `etalif_gyr2` (the leaf that is drawn), hand-written levels `etalif_gyrator`, `etalif_ladder`, `etalif_channel`, and the counter's d_cosim wrapper |
 | `rtl/` | `etalif_counter.sv`, its d_cosim wrapper and testbenches |
+| `model/` | `etalif_gm.va`, the Verilog-A transconductor that the model bench fits at each corner |
 | `layout/` | the Magic script that draws the L2 core, the finger-joining step for its extraction, and the script that renders `doc/etalif_gyr2.png` |
 | `flow/` | the counter's OpenROAD flow script, its settings, constraints and timing script |
-| `etalif/` | `prototype.py` (ladder from the prototype), `measure.py`, `trim.py`, `blocks.py` (block decks at the corners), and the bench runs |
+| `etalif/` | `prototype.py` (ladder from the prototype), `measure.py`, `trim.py`, `blocks.py` (block decks at the corners), `model.py` (model fits and the channel on the model), and the bench runs |
 | `benches/` | sign-off benches and `blocks/`, the block decks |
 | `signoff/` | the channel's configuration, the L2 core's (kind analog), the copy of the locked limits, and `pending` |
 | `doc/` | design notes, the datasheet and its plot script, the review table and the notes on design failures |
