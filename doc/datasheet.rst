@@ -59,7 +59,7 @@ and capacitors high) and ff (1.9 V, 85 C, resistors and capacitors low).
 Performance
 -----------
 
-The figures come from one ``.ci/run`` on a clean clone of commit b3b0510
+The figures come from one ``.ci/run`` on a clean clone of commit d847b65
 (``signoff run signoff/etalif.toml -j 8``, its ``spec/values.csv``). The
 typical figure is the tt corner, and the minimum and maximum are taken over
 tt, ss and ff. The netlist column says what was simulated:
@@ -76,13 +76,13 @@ tt, ss and ff. The netlist column says what was simulated:
 ============================================  ============  ======  ======  ======  =======  ==============  ==================
 figure                                        limit         min     typ     max     unit     netlist         status
 ============================================  ============  ======  ======  ======  =======  ==============  ==================
--3 dB edge after trim                         2.76 to 3.24  2.94    2.95    2.95    MHz      extracted core  met
-edge after trim, 5 mismatch samples at tt     2.76 to 3.24  2.94            2.96    MHz      extracted core  met
-edge after trim, ss and ff at 1.7 V and 85 C  2.76 to 3.24  2.73            2.92    MHz      extracted core  missed at ss
+-3 dB edge after trim                         2.76 to 3.24  2.95    2.95    3.03    MHz      extracted core  met
+edge after trim, 5 mismatch samples at tt     2.76 to 3.24  2.94            3.05    MHz      extracted core  met
+edge after trim, ss and ff at 1.7 V and 85 C  2.76 to 3.24  2.82            2.92    MHz      extracted core  met         
 edge at code 7, untrimmed                     none          2.42    2.95    3.72    MHz      extracted core  reported
-attenuation at 8 MHz against 1 MHz            at least 35   40.96   41.03   41.67   dB       extracted core  met
-input-referred noise at 1 MHz                 at most 18    15.82   16.82   17.37   nV/rtHz  extracted core  met
-input-referred noise at 1 MHz, stretch        at most 12    15.82   16.82   17.37   nV/rtHz  extracted core  missed
+attenuation at 8 MHz against 1 MHz            at least 35   40.51   41.03   41.03   dB       extracted core  met
+input-referred noise at 1 MHz                 at most 18    15.83   16.82   17.37   nV/rtHz  extracted core  met
+input-referred noise at 1 MHz, stretch        at most 12    15.83   16.82   17.37   nV/rtHz  extracted core  missed
 IM3, 2 x 50 mV at 1.9 and 2.1 MHz             at most -40   -44.98  -43.02  -39.33  dBc      extracted core  missed at ff
 IM3, tt and ff at -40 C                       at most -40   -43.11          -41.70  dBc      extracted core  met
 IM3, ss and ff at 1.7 V and 85 C              at most -40   -44.60          -36.08  dBc      extracted core  missed at ff
@@ -90,7 +90,7 @@ passband gain at 1 MHz                        8 to 12       9.52    9.59    9.63
 passband gain at 1 MHz, tt                    9 to 11               9.59            dB       extracted core  met
 supply power, normal mode, tt                 at most 4             3.97            mW       extracted core  met
 test-mode start-up                            at most 20    4.4     5.4     6.0     us       extracted core  met
-edge predicted from the count, error          at most 5     0.51    1.56    3.57    %        extracted core  met
+edge predicted from the count, error          at most 5     0.01    0.01    1.99    %        extracted core  met
 phase margin, transconductor CM loops         at least 45   83.9    84.7    85.7    deg      extracted core  met
 phase margin, IF amplifier buffer loop        at least 45   75.1    76.8    78.1    deg      extracted core  met
 phase margin, IF amplifier CM loop            at least 45   116.6   119.4   121.6   deg      extracted core  met
@@ -101,24 +101,16 @@ counter unknown outputs after reset           0                     0           
 counter worst setup slack                     at least 0            21.664          ns       routed          met
 counter worst hold slack                      at least 0            0.208           ns       routed          met
 counter router violations                     0                     0                        routed          met
-model against transistors, -3 dB edge         at most 3                             %        model           see the model note
-peak SFDR in 2 MHz, stretch                   at least 56                           dB       model           see the model note
+model against transistors, -3 dB edge         at most 3     0.16    1.24    1.98    %        model           met               
+peak SFDR in 2 MHz, stretch                   at least 56   57.49   58.00   58.96   dB       model           met               
 ============================================  ============  ======  ======  ======  =======  ==============  ==================
 
-Three binding rows miss their limits in this run:
-
-- IM3 misses its limit at ff (-39.3 dBc) and at ff with 1.7 V and 85 C
-  (-36.1 dBc). Both stand in ``signoff/pending``, and
-  ``doc/failures/im3_tails.rst`` gives the cause.
-- The edge after trim at ss with 1.7 V and 85 C is 2.73 MHz, below the
-  window. This row is the project's own, beyond the specification's corners,
-  and it is not in ``signoff/pending``.
-
-The noise stretch row (12 nV/rtHz) is missed as well, and it gates nothing.
-
-Every trimmed edge sits 1.5 to 2.1 % below 3.0 MHz. The procedure's RHO (0.853)
-was taken on the schematic, while the extracted core gives 0.840 for the same
-count of 110 at tt.
+Two binding rows miss their limits in this run. IM3 misses its limit at ff
+(-39.3 dBc) and at ff with 1.7 V and 85 C (-36.1 dBc). Both stand in
+``signoff/pending``, and ``doc/failures/im3_tails.rst`` gives the cause. The
+noise stretch row (12 nV/rtHz) is missed as well, and it gates nothing. The
+model rows compare the Verilog-A model, fitted to block runs at each corner's
+trimmed code, with the transistors (``doc/model.rst``).
 
 Trim and test mode
 ------------------
@@ -143,7 +135,7 @@ over supply and temperature. The tester does the following:
       python3 -m etalif.trim COUNT --done 1 --overflow 0 --fail 0
 
 The command prints the code (7 for a count of 110). It predicts the edge at
-code 7 as 0.853 times the counted frequency and picks the code whose edge lies
+code 7 as 0.840 times the counted frequency and picks the code whose edge lies
 nearest 3.0 MHz by the slice law of ``doc/counter.rst``. A read-back that
 cannot give a code is refused, with the reason on stderr and exit status 1:
 
@@ -167,7 +159,7 @@ corner  count  code  edge at code 7     edge after trim
                      (MHz, at corner)   (MHz, at corner)
 ======  =====  ====  =================  =====================
 tt      110    7     2.95               2.95
-ss      90     13    2.42               2.94
+ss      90     14    2.42               3.03
 ff      141    1     3.72               2.95
 ======  =====  ====  =================  =====================
 
@@ -187,9 +179,10 @@ Curves
 The curves are made by ``doc/plots.py`` (``make plots``) from two runs: the
 sign-off run named above, and ``make datasheet`` on commit b3b0510 with the
 datasheet bench added (``benches/datasheet.py``, at tt, on the same extracted
-core). We made the pictures with ``make plots SIGNOFF_RUN=DIR
-RUN_COMMIT=b3b0510``, with ``DIR`` the sign-off run's
-``build/signoff/etalif/spec``.
+core, whose response at each code the later trim constants do not change). We
+made the pictures with ``python3 doc/plots.py --signoff DIR --datasheet RUN --commit d847b65 --datasheet-commit b3b0510``, with
+``DIR`` the sign-off run's ``build/signoff/etalif/spec`` and ``RUN`` the datasheet run's
+``build/datasheet/spec/datasheet/tt``.
 
 .. figure:: datasheet_response.png
 
@@ -202,8 +195,7 @@ RUN_COMMIT=b3b0510``, with ``DIR`` the sign-off run's
    Edge at every trim code at tt, 27 C and 1.8 V (``make datasheet``). Every
    transconductor has 25 + code units enabled, so its Gm goes with
    (25 + code)/32. On the extracted core the edges fit an exponent of 1.115,
-   against the procedure's 1.154, so the slice law is at most 1.5 % off, at
-   codes 0 and 15.
+   which the procedure uses.
 
 .. figure:: datasheet_testmode.png
 

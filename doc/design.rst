@@ -61,7 +61,7 @@ draws 3.96 mW at tt. At 9 kOhm every one of these currents grows by a ninth,
 which by the same scaling puts the channel near 4.4 mW, over the 4 mW limit.
 
 Cell form and tail ratio
-------------------------
+-------
 
 The transconductor is a source-degenerated NMOS pair. A cell study compared
 it with a locally regulated cell, in which a flipped voltage follower holds
@@ -149,17 +149,17 @@ Edge after trim
 The edge window is 3.0 MHz +-8 %. Its terms are the trim step (about
 +-2.2 % between codes), temperature at a held code (up to 3.8 %), the count
 (+-0.9 % for one count in about 110), the ratio rho of the edge to the
-oscillation frequency taken from tt (0.853 at tt against 0.841 at ss, 1.4 %),
+oscillation frequency taken from tt (on the schematic core 0.853 at tt against 0.841 at ss, 1.4 %),
 and supply and mismatch.
 
-The slice law is edge(code) = edge(7)·((25 + code)/32)^1.154, fitted over codes
-0 to 15 at tt (1.150 at ss). ``make calibrate`` measures rho and the exponent
-at tt, 27 C and 1.8 V, with the counter in the run. On the final cells it gave
-an exponent of 1.154 and 2.999 MHz at code 7, a count of 110, and rho of
-0.853 from the count and 0.847 from the zero crossings over the counter's
-window. The procedure keeps 0.853, because it predicts from the count. The ss
-figures above come from an earlier run of the same bench at ss, 27 C and
-1.8 V, with the settled oscillation in place of the window.
+The slice law is edge(code) = edge(7)·((25 + code)/32)^1.115, fitted over codes
+0 to 15 at tt. ``make calibrate`` measures rho and the exponent at tt, 27 C and
+1.8 V, with the counter in the run and the channel on the extracted L2 core. It
+gave an exponent of 1.115 and 2.954 MHz at code 7, a count of 110, and rho of
+0.840 from the count and 0.837 from the zero crossings over the counter's
+window. The procedure keeps 0.840, because it predicts from the count. On the
+schematic core the same bench gave 0.853 and 1.154, and the ss figures above
+come from an earlier run on the schematic core at ss, 27 C and 1.8 V.
 
 Noise breakdown
 ---------------
@@ -185,18 +185,20 @@ The five largest single devices at tt are all in the IF amplifier: R1
 outputs M4P and M4N (3.50 each). The ladder's tails no longer appear, because
 their noise is common mode.
 
-Results on the schematic
-------------------------
+Results
+-------
 
-A sign-off run on a clean clone (``.ci/run`` on commit e9590f4) gave, at
-tt, ss and ff: the edge after trim at 3.00, 3.01 and 2.96 MHz (2.98 to
-3.01 MHz in five mismatch samples, 2.80 and 2.94 MHz at 1.7 V and 85 C on ss
-and ff), noise at 16.80, 15.79 and 17.37 nV/rtHz, IM3 at -42.9, -44.2 and
--38.1 dBc, and 3.96 mW at tt. IM3 at ff misses its row, and so does ff at
-1.7 V and 85 C (-35.3 dBc). The README's table has every figure.
+A sign-off run on a clean clone (``.ci/run`` on commit d847b65), with the
+channel on the extracted L2 core, gave at tt, ss and ff: the edge after trim at
+2.95, 3.03 and 2.95 MHz (2.94 to 3.05 MHz in five mismatch samples, 2.82 and
+2.92 MHz at 1.7 V and 85 C on ss and ff), noise at 16.82, 15.83 and
+17.37 nV/rtHz, IM3 at -43.0, -45.0 and -39.3 dBc, and 3.97 mW at tt. IM3 at ff
+misses its row, and so does ff at 1.7 V and 85 C (-36.1 dBc). The README's
+table has every figure.
 
-The same run took 18.4 minutes on eight cores and 98.8 CPU-minutes. Its 13
-test-mode transients with the counter in d_cosim are the longest runs: one
-took 266 s alone at tt and about 420 s of CPU with seven running at once
-(``signoff sim`` of the trim bench at tt with its mismatch samples;
-``doc/failures/testmode_time.rst``).
+The same run took 27.0 minutes on eight cores and 149.0 CPU-minutes, with the
+layout checks, the counter's flow and the model bench in it. Its 13 test-mode
+transients with the counter in d_cosim are the longest runs: one took 295 s
+alone at tt on the extracted core (``doc/failures/testmode_time.rst`` and
+``doc/failures/extracted_core_time.rst``). The run on commit e9590f4, before
+the core was drawn, took 18.4 minutes and 98.8 CPU-minutes.

@@ -197,57 +197,57 @@ also has a zero-current operating point.
 Results
 -------
 
-Made by ``signoff sim signoff/etalif_gyr2.toml gyr2_inductance --corner tt``
-and the same command with ``--corner ss`` and ``--corner ff``, on the
-schematic:
+Core alone
+~~~~~~~~~~
 
-======  =============  =============  ==========  ==============  ================
-corner  node 1 driven  node 3 driven  quality     reference (uA)  against 858.4 uH
-======  =============  =============  ==========  ==============  ================
-tt      843.8 uH       842.3 uH       26.0, 25.5  5.02            −1.7 %, −1.9 %
-ss      1115.3 uH      1115.0 uH      31.0, 30.2  4.08            +29.9 %, +29.9 %
-ff      602.9 uH       601.2 uH       20.3, 20.0  6.36            −29.8 %, −30.0 %
-======  =============  =============  ==========  ==============  ================
+``signoff run signoff/etalif_gyr2.toml``, in the ``.ci/run`` on a clean clone
+of commit d847b65, passed DRC (the kit's KLayout deck and Magic's full rules,
+zero errors), LVS, the extraction, the inductance row and the layout fault.
+On the extracted core at tt the inductance is 843.3 uH with node 1 driven and
+841.7 uH with node 3 driven, -1.8 and -1.9 % from the prototype's 858.4 uH,
+with a quality factor of 22.7 and 22.2.
 
-The row is met at tt. From the prototype we expect 844.6 uH there. The
-capacitance on X (C_X with the cells' own) is the prototype's 8.58 pF less
-the 1.6 % calibration offset in ``etalif/prototype.py``, so 8.45 pF, and
-gm1·gm2 is 1/Rt² with Rt = 10 kOhm. Both measured directions lie within
-0.3 % of that.
+On the schematic core, before it was drawn, the same bench gave 843.8 and
+842.3 uH at tt, 1115 uH at ss and 602 uH at ff (``signoff sim
+signoff/etalif_gyr2.toml gyr2_inductance --corner C``). The prototype gives
+844.6 uH from C_X with the cells' own capacitance (8.45 pF) and
+gm1·gm2 = 1/Rt².
 
-``signoff run signoff/etalif_gyr2.toml`` ends OPEN. The row fails only
-because the core has no layout yet, its schematic item passes, and DRC, LVS,
-extraction and LEF are not applicable.
+Channel on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The channel still works with the core as a leaf. We ran
-``signoff sim signoff/etalif.toml function --corner tt`` and
-``signoff sim signoff/etalif.toml stability --corner tt`` with the schematic
-of every cell. The figures before the change are those recorded in the
-Results sections of the project overview and of the loop stability note:
+Every locked row ran again with the channel on the extracted core, in the
+``.ci/run`` on a clean clone of commit d847b65, against the last run on the
+schematic core (``.ci/run`` on commit e9590f4):
 
-================  ======  ==============
-figure            before  with the core
-================  ======  ==============
-gain_db           9.60    9.60
-power_mw          3.96    3.96
-gm_cmfb_pm_deg    84.6    84.6
-ifa_loop_pm_deg   76.8    76.8
-ifa_cm_pm_deg     121.0   121.1
-================  ======  ==============
+==========================================  =====================  =====================
+figure (tt / ss / ff)                       schematic core         extracted core
+==========================================  =====================  =====================
+edge after trim (MHz)                       3.00 / 3.01 / 2.96     2.95 / 3.03 / 2.95
+edge at code 7, untrimmed (MHz)             3.00 / 2.47 / 3.76     2.95 / 2.42 / 3.72
+edge at 1.7 V and 85 C, ss / ff (MHz)       2.80 / 2.94            2.82 / 2.92
+attenuation at 8 MHz (dB)                   41.4 / 42.0 / 41.4     41.0 / 40.5 / 41.0
+noise at 1 MHz (nV/rtHz)                    16.80 / 15.79 / 17.37  16.82 / 15.83 / 17.37
+IM3 (dBc)                                   -43.0 / -44.2 / -38.1  -43.0 / -45.0 / -39.3
+prediction error (%)                        0.01 / 2.75 / 0.77     0.01 / 1.99 / 1.02
+gain at 1 MHz (dB)                          9.60 / 9.54 / 9.64     9.59 / 9.52 / 9.63
+==========================================  =====================  =====================
 
-The stability run broke every loop, with L2's four on the core's ports in the
-ladder. Its X2, node 3, X4 and node 5 margins (87.7, 89.7, 88.7 and 84.6 deg)
-and its load-current splits equal those of the loop note to the printed
-digit. The same testbench at ss gave 85.7, 75.1 and 116.9 deg for the three
-rows, and at ff 83.9, 78.1 and 124.5 deg.
+The extraction lowers the edge at code 7 by 1.5 % at tt, and the trim
+constants are now calibrated on the extracted core (rho 0.840 against 0.853,
+slice exponent 1.115 against 1.154). The first run on the extracted core,
+with the schematic's constants, missed the edge at ss, 1.7 V and 85 C
+(2.728 MHz, ``doc/failures/edge_extracted_core.rst``). C1, 9 % below its
+target, leaves the attenuation 0.4 to 1.5 dB lower and the response within the
+edge rows. IM3 at ff and at ff with 1.7 V and 85 C still misses its row, as on
+the schematic core.
 
-Not done yet
-------------
+Not done
+--------
 
-- The layout is not drawn, and DRC, LVS and extraction have not run.
-- The trim, testmode and im3 benches were not run with the core as a leaf.
-- Some channel measurements probe devices by their schematic path inside L2:
-  the operating-point and tail-current probes of the trim and im3 benches,
-  and the load-current split of the stability testbench. An extracted cell is
-  flat and its devices are renumbered, so those probes must change before the
-  channel runs on the core's extraction.
+- Density and antenna rules were not run, and there is one vdd and one vss
+  connection per transconductor, with no check of IR drop or current density.
+- The cmo and lg ports of each cell end on metal4 beside their cell, not at
+  the block's edge.
+- The wiring of nodes 1 and 3 outside the core (to the IF amplifier and to L4)
+  has no estimate.
