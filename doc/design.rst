@@ -200,5 +200,7 @@ The same run took 27.0 minutes on eight cores and 149.0 CPU-minutes, with the
 layout checks, the counter's flow and the model bench in it. Its 13 test-mode
 transients with the counter in d_cosim are the longest runs: one took 295 s
 alone at tt on the extracted core (``doc/failures/testmode_time.rst`` and
-``doc/failures/extracted_core_time.rst``). The run on commit e9590f4, before
-the core was drawn, took 18.4 minutes and 98.8 CPU-minutes.
+``doc/failures/extracted_core_time.rst``). A second run on commit 9738394,
+which changes only documents, gave the same figures in 25.6 minutes and
+146.3 CPU-minutes. The run on commit e9590f4, before the core was drawn, took
+18.4 minutes and 98.8 CPU-minutes.

@@ -30,7 +30,8 @@ capacitance only, with each transistor's fingers joined) and on the schematics o
 The startup bench runs the bias block's schematic alone, the model bench the Verilog-A model fitted
 to block runs, and the counter rows come from Icarus and the routed flow. `signoff sim
 signoff/etalif.toml BENCH --corner tt` repeats one corner. That run took 27.0 minutes on eight cores
-and 149.0 CPU-minutes.
+and 149.0 CPU-minutes. A second `.ci/run` on a clean clone of commit 9738394, which changes only
+documents, gave the same figures in 25.6 minutes and 146.3 CPU-minutes.
 
 | figure | limit | tt | ss | ff | bench | source | status |
 |---|---|---|---|---|---|---|---|
