@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAIN_BENCHES := function trim im3 testmode
 
 .PHONY: all deps netlists rtl layout extracted png model benches blocks flow test pytest signoff prototype calibrate crossed datasheet plots model-im3 model-temperature clean
-all: deps netlists rtl layout model benches
+all: deps netlists rtl layout extracted model benches
 
 # Python packages the benches and tests import
 deps:
@@ -83,7 +83,7 @@ model-im3: netlists extracted model
 model-temperature: netlists extracted model
 	$(SIGNOFF) sim benches/model.toml model_temperature --corner tt --out build/model/temperature
 
-benches: netlists rtl model
+benches: netlists rtl extracted model
 	@for bench in $(MAIN_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # Counter through the kit's OpenROAD flow, into build/flow/
@@ -106,7 +106,7 @@ calibrate: netlists rtl layout extracted
 
 # Channel benches at the two corners that cross the passives against the transistors
 CROSSED_CORNERS := ss_rclow ff_rchigh
-crossed: netlists rtl model
+crossed: netlists rtl extracted model
 	@status=0; for corner in $(CROSSED_CORNERS); do for bench in trim im3; do \
 		$(SIGNOFF) sim benches/crossed.toml $$bench --corner $$corner --out build/crossed/$${bench}_$$corner || status=1; \
 	done; done; exit $$status

@@ -41,7 +41,7 @@ xcounter vdd 0 clk rst_n tst osc count0 count1 count2 count3 count4 count5 count
 .control
 * With an XSPICE device in the circuit ngspice tightens trtol from 7 to 1 for every device. The
 * counter's bridges need no tighter step than the analog default, and the clock's edges are
-* breakpoints anyway, so the default is restored; the run then takes 60 % of the time.
+* breakpoints anyway, so the default is restored; the run then takes three quarters of the time.
 set xtrtol=7
 save v(outp) v(outn) {{SAVES}}
 stop when v(done) > {DONE_LEVEL}

@@ -70,15 +70,11 @@ def lump(lines, ground="vss"):
     lumped = 0
     for line in lines:
         match = CAPACITOR.match(line)
-        if not match or float(match.group(4)) >= LUMP_F or ground in match.group(2, 3):
-            if match and ground in match.group(2, 3) and float(match.group(4)) < LUMP_F:
-                net = match.group(3) if match.group(2) == ground else match.group(2)
-                to_ground[net] = to_ground.get(net, 0.0) + float(match.group(4))
-                lumped += 1
-                continue
+        if not match or float(match.group(4)) >= LUMP_F:
             out.append(line)
             continue
-        for net in match.group(2, 3):
+        nets = [net for net in match.group(2, 3) if net != ground] or [ground]
+        for net in nets:
             to_ground[net] = to_ground.get(net, 0.0) + float(match.group(4))
         lumped += 1
     end = next(index for index, line in enumerate(out) if line.lower().startswith(".ends"))
