@@ -129,9 +129,7 @@ def write_copy(folder):
 
 # SPLIT OF LOAD CURRENT
 # M5 and M14 source the IF amplifier's outputs and M4 sinks them. A transconductor's loads feed its tails.
-NFET = "msky130_fd_pr__nfet_01v8"
-PFET = "msky130_fd_pr__pfet_01v8"
-SLICES = ["core", "s1", "s2", "s4", "s8"]
+NFET, PFET, SLICES = channel.NFET, channel.PFET, channel.SLICES
 
 SHARED_NODES = {
     "node1": {"ifa": "xdut.xifa", "l2_gm2a": "xdut.xladder.xl2.xgm2a"},
