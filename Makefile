@@ -62,10 +62,13 @@ build/rtl/etalif_counter_cosim.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s etalif_counter_cosim -o $@ $(RTL)
 
-# ngspice lowercases the d_cosim path, so a checkout path with capitals is refused here
-build/rtl/etalif_counter_cosim_model.sp: build/rtl/etalif_counter_cosim.vvp
+# ngspice lowercases the d_cosim path, so a checkout path with capitals is refused here.
+# The output delay of 20 ns is longer than the test-mode bench's largest time step (10 ns), so an
+# output of the counter always lands after the analog step that made it. With the default 1 ns,
+# d_cosim cut such a step short and then set Icarus back in time ("time reversal"), which voids a run.
+build/rtl/etalif_counter_cosim_model.sp: build/rtl/etalif_counter_cosim.vvp Makefile
 	@case "$(CURDIR)" in *[A-Z]*) echo "d_cosim cannot load from $(CURDIR): ngspice lowercases the path"; exit 1;; esac
-	echo '.model etalif_counter_cosim_vvp d_cosim simulation="ivlng" sim_args=["$(CURDIR)/$<"]' >$@
+	echo '.model etalif_counter_cosim_vvp d_cosim simulation="ivlng" delay=20n sim_args=["$(CURDIR)/$<"]' >$@
 
 # VERILOG-A MODEL
 # signoff/etalif.toml loads the compiled model into every ngspice run, so each target that runs the

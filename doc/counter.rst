@@ -161,11 +161,16 @@ vector ``{fail, overflow, done, count[8:0]}``, because Verilator's ``vlnggen`` r
 
 ``spice/etalif_counter_cosim.sp`` holds the subcircuit::
 
-   .subckt etalif_counter_cosim vdd vss clk rst_n test osc count0 count1 count2 count3 count4
+   .subckt etalif_counter_cosim vdd vss clk_d rst_n test osc count0 count1 count2 count3 count4
    + count5 count6 count7 count8 done overflow fail
 
-Its inputs pass through ``adc_bridge`` with a threshold of 0.9 V, and its outputs through
-``dac_bridge`` at 0 and 1.8 V. The bridges keep the XSPICE default delay of 1 ns. ``vdd`` and ``vss``
+The reference clock ``clk_d`` is a digital node, driven in the benches by a ``d_osc`` at
+16.368 MHz, because an analog clock's edges are breakpoints that cut every time step of the
+channel's test-mode run. The other inputs pass through ``adc_bridge`` with a threshold of 0.9 V,
+and the outputs through ``dac_bridge`` at 0 and 1.8 V. The bridges keep the XSPICE default delay of
+1 ns. ``d_cosim`` delays the outputs by 20 ns, longer than the largest time step of the test-mode
+deck, so that an output never falls inside a step that has already run
+(``doc/failures/cosim_time_reversal.rst``). ``vdd`` and ``vss``
 are not used inside, so the levels stay at 0.9 and 1.8 V at every supply corner.
 
 The ``d_cosim`` model line needs the compiled wrapper's absolute path, because the path is resolved

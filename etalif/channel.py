@@ -29,19 +29,20 @@ def testmode(name, at_production, code=7):
     body = f"""
 .param code={code} dc_on=1 test_on=1 test_rise={TEST_RISE} test_fall=1
 .include "{sim.ROOT / 'spice' / 'etalif_counter_cosim.sp'}"
-* Reference clock with 2 ns edges through 50 ohm. Slower edges made ngspice reject steps
-* that d_cosim had already passed to Icarus ("time reversal").
-vclock clks 0 pulse(0 {{vdd}} 0.5u 2n 2n {0.5 / REFERENCE_HZ - 2e-9} {1 / REFERENCE_HZ})
-rclock clks clk 50
+* Digital reference clock: a d_osc held at one frequency, so its edges are events and no analog
+* breakpoints. The control input is tied to 0 V; both ends of the frequency table are the same.
+vclock_control clock_control 0 0
+aclock clock_control clk_d reference_clock
+.model reference_clock d_osc(cntl_array=[-1 1] freq_array=[{REFERENCE_HZ:.6g} {REFERENCE_HZ:.6g}] duty_cycle=0.5)
 vreset rsts 0 pwl(0 0 0.4u 0 0.402u {{vdd}})
 rreset rsts rst_n 1k
-xcounter vdd 0 clk rst_n tst osc count0 count1 count2 count3 count4 count5 count6 count7 count8 done overflow fail
+xcounter vdd 0 clk_d rst_n tst osc count0 count1 count2 count3 count4 count5 count6 count7 count8 done overflow fail
 + etalif_counter_cosim
 .options method=gear
 .control
 * With an XSPICE device in the circuit ngspice tightens trtol from 7 to 1 for every device. The
 * counter's bridges need no tighter step than the analog default, and the clock's edges are
-* breakpoints anyway, so the default is restored; the run then takes three quarters of the time.
+* event times anyway, so the default is restored; a run at tt then took 157 s against 336 s.
 set xtrtol=7
 save v(outp) v(outn) {{SAVES}}
 stop when v(done) > {DONE_LEVEL}

@@ -19,3 +19,21 @@ Fix
   ``signoff run`` (eleven test-mode transients) printed no such error, and the
   bench treats any error line as a failed run. The transient stays near 10 min
   at tt on one core.
+
+The error came back once the reference clock became a digital source
+(``doc/failures/testmode_time.rst``). Every run at tt printed it once, 2.2 ns
+before the stop, where the counter sets ``done`` and the count.
+
+Cause
+  Steps now pass over clock edges, so the counter's outputs fell inside an
+  accepted analog step, more than ``d_cosim``'s output delay (1 ns by
+  default) before its end. ``d_cosim`` then cuts the step short at the
+  output, but Icarus had already run to the end of the step, and the next
+  step started behind it.
+
+Fix
+  The ``d_cosim`` model line sets ``delay=20n``, which is longer than the
+  largest step of the test-mode deck (10 ns). An output then always falls
+  after the step that made it, and the step is never cut. The outputs reach
+  ngspice 20 ns after the clock edge, which no bench reads. The runs at tt,
+  ss and ff printed no error.

@@ -28,3 +28,10 @@ Fix
   of the remaining time points come from the reference clock's 2 ns edges,
   which are breakpoints: without the counter and its clock, and without KLU,
   the run took 136 s and 4623 time points against 343 s and 11964.
+
+  The reference clock is now a digital source (``d_osc`` at 16.368 MHz)
+  that feeds the counter without an analog node, so its edges are events and
+  no breakpoints. The bridge that sampled it is gone from the counter's
+  subcircuit. Alone at tt the transient took 157 s and 3543 accepted time
+  points, with the same count of 110 (``ngspice -b`` on the test-mode deck of
+  the ``trim`` bench).

@@ -11,14 +11,15 @@ crst rst_n 0 50f
 ctest test 0 50f
 
 * REFERENCE CLOCK AND OSCILLATION
-vclk clk_src 0 pulse(0 1.8 0 1n 1n 29.547n 61.095n)
+* the reference clock is a digital node, as in the channel's test-mode bench
+vclk_control clk_control 0 0
+aclk clk_control clk_d reference_clock
+.model reference_clock d_osc(cntl_array=[-1 1] freq_array=[16.368e6 16.368e6] duty_cycle=0.5)
 vosc osc_src 0 pulse(0 1.8 7u 1n 1n 141.857n 285.714n)
-rclk clk_src clk 1k
 rosc osc_src osc 1k
-cclk clk 0 50f
 cosc osc 0 50f
 
-xcounter vdd 0 clk rst_n test osc count0 count1 count2 count3 count4 count5 count6 count7 count8 done overflow fail
+xcounter vdd 0 clk_d rst_n test osc count0 count1 count2 count3 count4 count5 count6 count7 count8 done overflow fail
 + etalif_counter_cosim
 
 .option noinit
