@@ -8,14 +8,27 @@ import numpy as np
 
 from etalif import measure, prototype, sim, trim
 
+
+# COUNTER
+def counter_constants(path=sim.ROOT / "rtl" / "etalif_counter.sv"):
+    """The counter's integer localparams, read from its RTL."""
+    found = {name: int(value) for name, value in re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;",
+                                                             path.read_text())}
+    if found.get("WINDOW_CYCLES") != trim.WINDOW_CYCLES:
+        raise sim.SimulationError("the counter's window is %s cycles, the trim procedure's %d"
+                                  % (found.get("WINDOW_CYCLES"), trim.WINDOW_CYCLES))
+    return found
+
+
+COUNTER = counter_constants()
 REFERENCE_HZ = trim.CLOCK_HZ
-WINDOW_CYCLES = trim.WINDOW_CYCLES
-DRAIN_CYCLES = 40
+WINDOW_CYCLES = COUNTER["WINDOW_CYCLES"]
+DRAIN_CYCLES = COUNTER["DRAIN_CYCLES"]
 # The test-mode run starts from the channel's settled operating point, as a tester raises test
 # on a part that has been powered for a while.
 TEST_RISE = 1e-6
-# latest done: the window opens on the last cycle of the 40 us time-out, then window and drain
-TEST_RUN = TEST_RISE + (655 + WINDOW_CYCLES + DRAIN_CYCLES + 8) / REFERENCE_HZ + 1e-6
+# latest done: the window opens on the last cycle of the time-out, then window and drain
+TEST_RUN = TEST_RISE + (COUNTER["TIMEOUT_CYCLES"] + WINDOW_CYCLES + DRAIN_CYCLES + 8) / REFERENCE_HZ + 1e-6
 DONE_LEVEL = 1.6
 AC_SWEEP = "ac dec 60 100k 20meg"
 
@@ -60,27 +73,11 @@ wrdata {name}_wave.txt vdiff
     body = body.replace("{READS}", reads).replace("{SAVES}", " ".join(f"v({n})" for n in names))
     log = sim.run(name, sim.deck("* ETALIF test mode", body, at_production), minutes=60)
     names = [n + "_level" for n in names]
-    levels = _printed(log, names)
+    levels = sim.values(log, names)
     bits = [_logic(levels[n], n) for n in names]
     count = sum(bit << index for index, bit in enumerate(bits[3:]))
     wave = measure.read_table(sim.corner()["folder"] / (name + "_wave.txt"), 2, min_rows=1000)
     return count, bool(bits[0]), bool(bits[1]), bool(bits[2]), wave[:, 0], wave[:, 1]
-
-
-def _printed(log, names):
-    found = {}
-    for line in log.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2:
-            key = parts[0].strip().lower()
-            try:
-                found[key] = float(parts[1].split()[0])
-            except (ValueError, IndexError):
-                continue
-    missing = [n for n in names if n.lower() not in found]
-    if missing:
-        raise sim.SimulationError("no value for %s in the log" % ", ".join(missing))
-    return {n: found[n.lower()] for n in names}
 
 
 def _logic(level, name, vdd=1.8):
@@ -201,9 +198,9 @@ def operating_point_figures(log, cells=GM_CELLS):
     figures = {}
     for group, devices in _operating_point_probes(cells).items():
         names = [f"m_{group}{index}" for index in range(len(devices))]
-        figures[f"headroom_{group}_mv"] = 1e3 * min(_printed(log, names).values())
+        figures[f"headroom_{group}_mv"] = 1e3 * min(sim.values(log, names).values())
     names = [f"split{index}" for index in range(len(cells))]
-    figures["cm_split_pct"] = 100 * max(abs(value) for value in _printed(log, names).values())
+    figures["cm_split_pct"] = 100 * max(abs(value) for value in sim.values(log, names).values())
     return figures
 
 
@@ -255,7 +252,7 @@ print all > {name}_listing.txt
 .endc
 """
     log = sim.run(name, sim.deck("* ETALIF noise", body, at_production))
-    levels = _printed(log, ["onoise_spectrum", "inoise_spectrum"])
+    levels = sim.values(log, ["onoise_spectrum", "inoise_spectrum"])
     gain = levels["onoise_spectrum"] / levels["inoise_spectrum"]
     listing = sim.corner()["folder"] / f"{name}_listing.txt"
     try:
@@ -325,7 +322,7 @@ wrdata {name}_wave.txt {' '.join(NODES)} {pair_names}
 .endc
 """
     log = sim.run(name, sim.deck("* ETALIF two-tone", body))
-    tail_levels = _printed(log, [f"quiescent{index}" for index in range(len(probed))])
+    tail_levels = sim.values(log, [f"quiescent{index}" for index in range(len(probed))])
     # wrdata repeats the time column before every vector
     vectors = list(NODES) + [f"pair{index}" for index in range(len(probed))]
     wave = measure.read_table(sim.corner()["folder"] / f"{name}_wave.txt", 2 * len(vectors), min_rows=1000)

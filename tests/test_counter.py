@@ -110,3 +110,23 @@ def test_cosim_deck_fails_without_oscillation(tmp_path):
     # test crosses the input threshold at 1 us, and the synchroniser takes one to two cycles
     done_at = 1e-6 + (TIMEOUT_CYCLES + 1.5) / CLOCK_HZ
     assert figure(log, "done_at") == pytest.approx(done_at, abs=1 / CLOCK_HZ)
+
+
+# CONSTANTS SHARED WITH THE BENCHES
+def test_benches_read_the_counter_constants():
+    from etalif import channel, trim
+
+    constants = channel.counter_constants()
+    assert constants["WINDOW_CYCLES"] == trim.WINDOW_CYCLES == WINDOW_CYCLES
+    assert constants["DRAIN_CYCLES"] == DRAIN_CYCLES
+    assert constants["TIMEOUT_CYCLES"] == TIMEOUT_CYCLES
+
+
+def test_benches_refuse_a_window_the_trim_procedure_does_not_use(tmp_path):
+    from etalif import channel, sim
+
+    changed = tmp_path / COUNTER.name
+    changed.write_text(COUNTER.read_text().replace("WINDOW_CYCLES  = 256", "WINDOW_CYCLES  = 128"))
+    with pytest.raises(sim.SimulationError):
+        channel.counter_constants(changed)
+
