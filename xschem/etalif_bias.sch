@@ -214,8 +214,6 @@ C {lab_pin.sym} 2400 -30 0 0 {name=l47 lab=vss}
 T {vbn to the nine cells} 2420 -40 0 0 0.15 0.15 {}
 N 2080 -280 2080 -200 {}
 N 1920 -280 2080 -280 {}
-N 2080 -280 2480 -280 {}
-N 2480 -280 2480 -200 {}
 N 2120 -170 2120 -100 {}
 N 2120 -100 2220 -100 {}
 N 2220 -100 2320 -100 {}
@@ -229,16 +227,20 @@ N 2400 -100 2400 -90 {}
 N 2400 -100 2400 -160 {}
 C {opin.sym} 2400 -160 0 0 {name=p9 lab=vbn}
 T {COMMON-MODE LEVELS} 2480 -420 0 0 0.4 0.4 {}
-T {A copy of the V/R current in RCA + RCB: vcm = V_GS(MV1) (RCA + RCB)/RV and vcmi = V_GS(MV1) RCB/RV,
-free of the supply and of the resistor corner. Each 1 um of RCA adds 1.6 mV to vcm; RCB alone sets vcmi.} 2480 -380 0 0 0.2 0.2 {}
+T {A copy of the reference current in RCA + RCB. Both levels are that current times resistors
+of the reference's own width, so each is a resistor ratio times V_BE and dV_BE. RCB sets vcmi, and
+each 1 um of RCA adds 2.3 mV to vcm.} 2480 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -200 0 0 {name=MCM L=4 W=8 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -230 0 0 {name=l48 lab=vdd}
 C {lab_pin.sym} 2520 -200 0 0 {name=l49 lab=vdd}
-T {1:1 with MV4} 2540 -190 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 -60 0 0 {name=RCA W=1 L=23.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2480 -200 0 0 {name=l200 lab=gb}
+T {1:1 with MG1, MG2} 2540 -190 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2520 -60 0 0 {name=RCA W=0.35 L=17.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 -60 0 0 {name=l50 lab=vss}
-T {vcm - vcmi = 0.04 V} 2540 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 60 0 0 {name=RCB W=1 L=715.5 model=res_high_po spiceprefix=X mult=1}
+T {vcm - vcmi = 0.04 V: vcm at 1.20 V,
+the least that keeps the gm tails
+50 mV at ff} 2540 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2520 60 0 0 {name=RCB W=0.35 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2520 90 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 2500 60 0 0 {name=l52 lab=vss}
 T {vcmi = 1.16 V, the IF amplifier's input level} 2540 70 0 0 0.15 0.15 {}
@@ -262,6 +264,131 @@ N 2520 0 2640 0 {}
 N 2640 0 2860 0 {}
 C {opin.sym} 2860 -130 0 0 {name=p7 lab=vcm}
 C {opin.sym} 2860 0 0 0 {name=p8 lab=vcmi}
+T {COMMON-MODE REFERENCE} 3000 -420 0 0 0.4 0.4 {}
+T {Current-mode bandgap. The OTA holds ea and eb equal, so each branch carries dV_BE/RG1 + V_BE/RG2,
+whose two temperature terms cancel. The current goes as 1/R, so vcm does not follow the resistor corner.} 3000 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -200 0 0 {name=MG2 L=4 W=8 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 -230 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 3120 -200 0 0 {name=l202 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -200 0 0 {name=MG1 L=4 W=8 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 -230 0 0 {name=l203 lab=vdd}
+C {lab_pin.sym} 3320 -200 0 0 {name=l204 lab=vdd}
+T {8/4 at 2.3 uA: the low density
+keeps gb high enough for the OTA
+pair at ss, 1.7 V and -40 C} 3340 -190 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3120 0 0 0 {name=RG1 W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3100 0 0 0 {name=l205 lab=vss}
+T {dV_BE resistor, 1 uA in QG1;
+length trimmed for a flat vcm} 3140 -30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pnp_05v5.sym} 3100 100 0 0 {name=QG2 model=pnp_05v5_W0p68L0p68 m=8 spiceprefix=X}
+C {lab_pin.sym} 3080 100 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 3120 130 0 0 {name=l207 lab=vss}
+T {eight of QG1, placed around it} 3000 160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3040 40 0 0 {name=RG2B W=0.35 L=520 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3040 70 0 0 {name=l208 lab=vss}
+C {lab_pin.sym} 3020 40 0 0 {name=l209 lab=vss}
+C {sky130_fd_pr/pnp_05v5.sym} 3300 100 0 0 {name=QG1 model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
+C {lab_pin.sym} 3280 100 0 0 {name=l210 lab=vss}
+C {lab_pin.sym} 3320 130 0 0 {name=l211 lab=vss}
+T {small emitter: V_BE stays
+above 0.64 V at 85 C for the
+OTA's input common mode} 3340 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3420 40 0 0 {name=RG2A W=0.35 L=520 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3420 70 0 0 {name=l212 lab=vss}
+C {lab_pin.sym} 3400 40 0 0 {name=l213 lab=vss}
+T {V_BE/RG2, 1.3 uA a branch;
+RG2A, RG2B, RCA, RCB and RG1
+share one width for the ratios} 3440 0 0 0 0.15 0.15 {}
+N 3080 -200 3080 -270 {}
+N 3080 -270 3280 -270 {}
+N 3280 -270 3280 -200 {}
+N 3280 -270 3560 -270 {}
+N 3560 -270 3560 -100 {}
+N 3560 -100 3600 -100 {}
+N 3600 -100 3720 -100 {}
+N 3120 -170 3120 -60 {}
+N 3120 -60 3120 -30 {}
+N 3120 30 3120 70 {}
+N 3120 -60 3040 -60 {}
+N 3040 -60 3040 10 {}
+N 3320 -170 3320 -60 {}
+N 3320 -60 3320 70 {}
+N 3320 -60 3420 -60 {}
+N 3420 -60 3420 10 {}
+C {lab_wire.sym} 3560 -100 0 0 {name=w20 lab=gb}
+C {lab_wire.sym} 3040 -60 0 0 {name=w21 lab=eb}
+C {lab_wire.sym} 3120 70 0 0 {name=w22 lab=eq}
+C {lab_wire.sym} 3420 -60 0 0 {name=w23 lab=ea}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -40 0 0 {name=CGG model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3600 -10 0 0 {name=l214 lab=vdd}
+T {0.8 pF: dominant pole
+of the reference loop} 3460 -160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -200 0 0 {name=MGA5 L=4 W=4 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 -230 0 0 {name=l215 lab=vdd}
+C {lab_pin.sym} 3720 -200 0 0 {name=l216 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -200 0 0 {name=MGA4 L=4 W=4 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3920 -230 0 0 {name=l217 lab=vdd}
+C {lab_pin.sym} 3920 -200 0 0 {name=l218 lab=vdd}
+T {OTA load at the density of MG1,
+so dk sits at gb and the pair
+has no systematic offset} 3940 -290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 0 0 0 {name=MGA2 L=1 W=16 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3680 0 0 0 {name=l219 lab=ea}
+C {lab_pin.sym} 3720 0 0 1 {name=l220 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 0 0 0 {name=MGA1 L=1 W=16 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3880 0 0 0 {name=l221 lab=eb}
+C {lab_pin.sym} 3920 0 0 1 {name=l222 lab=vss}
+T {low-threshold pair in weak inversion:
+the inputs sit at V_BE, 0.64 V when hot,
+and the tail keeps 0.2 V} 3940 10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 120 0 0 {name=MGA3 L=2 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3780 120 0 0 {name=l223 lab=na}
+C {lab_pin.sym} 3820 150 0 0 {name=l224 lab=vss}
+C {lab_pin.sym} 3820 120 0 1 {name=l225 lab=vss}
+T {as MA3: 2.5 uA tail
+from the constant-gm core} 3840 140 0 0 0.15 0.15 {}
+N 3600 -100 3600 -70 {}
+N 3720 -170 3720 -100 {}
+N 3720 -100 3720 -30 {}
+N 3680 -200 3680 -250 {}
+N 3680 -250 3880 -250 {}
+N 3880 -250 3880 -200 {}
+N 3880 -200 3880 -140 {}
+N 3880 -140 3920 -140 {}
+N 3920 -170 3920 -140 {}
+N 3920 -140 3920 -30 {}
+N 3720 30 3720 60 {}
+N 3720 60 3820 60 {}
+N 3820 60 3920 60 {}
+N 3920 60 3920 30 {}
+N 3820 60 3820 90 {}
+C {lab_wire.sym} 3880 -140 0 0 {name=w24 lab=dk}
+C {lab_wire.sym} 3820 60 0 0 {name=w25 lab=tk}
+T {START-UP, REFERENCE} 4100 -420 0 0 0.4 0.4 {}
+T {As the core start-ups, acting on gb
+while vcm is below a V_GS.} 4100 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 -200 0 0 {name=MSG1 L=20 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4120 -230 0 0 {name=l226 lab=vdd}
+C {lab_pin.sym} 4120 -200 0 0 {name=l227 lab=vdd}
+C {lab_pin.sym} 4080 -200 0 0 {name=l228 lab=vss}
+T {as MS1} 4140 -190 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 0 0 0 {name=MSG2 L=1 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4080 0 0 0 {name=l229 lab=vcm}
+C {lab_pin.sym} 4120 30 0 0 {name=l230 lab=vss}
+C {lab_pin.sym} 4120 0 0 1 {name=l231 lab=vss}
+T {sensed on vcm, which sits
+well above a V_GS once up} 4000 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 0 0 0 {name=MSG3 L=1 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4320 -30 0 1 {name=l232 lab=gb}
+C {lab_pin.sym} 4320 30 0 0 {name=l233 lab=vss}
+C {lab_pin.sym} 4320 0 0 1 {name=l234 lab=vss}
+T {as MS3} 4340 40 0 0 0.15 0.15 {}
+N 4120 -170 4120 -100 {}
+N 4120 -100 4120 -30 {}
+N 4120 -100 4240 -100 {}
+N 4240 -100 4240 0 {}
+N 4240 0 4280 0 {}
+C {lab_wire.sym} 4240 -100 0 0 {name=w26 lab=sg}
 T {SLICE ENABLES} -40 280 0 0 0.4 0.4 {}
 T {Each trim bit drives enb and en through its own inverter. The lines are logic only: every cell
 builds its own slice tails from vbn and switches them with enK and enbK, some 54 small gates a line.} -40 320 0 0 0.2 0.2 {}

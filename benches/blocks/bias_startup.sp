@@ -25,7 +25,7 @@ vslow vdds 0 pwl(0 0 1m {vdd})
 xslow vdds 0 0 0 0 0 0 vcms vcmis vbns ts e0s e1s e2s e3s eb0s eb1s eb2s eb3s etalif_bias
 xslowload vbns vcms vcmis biasload
 
-.save v(vdd) v(tsense) v(vddf) v(vdds) v(vbnf) v(vbns) v(vcmf) v(vcms)
+.save v(vdd) v(tsense) v(vddf) v(vdds) v(vbnf) v(vbns) v(vcmf) v(vcms) v(vcmr)
 .save @m.xref.xmref.msky130_fd_pr__nfet_01v8[id]
 .save @m.xfast.xmref.msky130_fd_pr__nfet_01v8[id] @m.xslow.xmref.msky130_fd_pr__nfet_01v8[id]
 
@@ -80,5 +80,18 @@ echo startup_fast_us = $&fast_ramp_us
 echo startup_slow_us = $&slow_ramp_us
 echo settled_error_fast_pct = $&fast_error_pct
 echo settled_error_slow_pct = $&slow_error_pct
+
+* COMMON MODE
+* vcm has a loop and a start-up of its own, so it is timed apart, to within 1 % of the steady copy.
+let vcm_fast_error = abs(v(vcmf) - v(vcmr))/v(vcmr)
+let vcm_slow_error = abs(v(vcms) - v(vcmr))/v(vcmr)
+meas tran fast_vcm when vcm_fast_error=0.01 cross=last
+meas tran slow_vcm when vcm_slow_error=0.01 cross=last
+meas tran vcm_steady find v(vcmr) at=50u
+let vcm_fast_us = (fast_vcm - fast_supply)*1e6
+let vcm_slow_us = (slow_vcm - slow_supply)*1e6
+echo vcm_startup_fast_us = $&vcm_fast_us
+echo vcm_startup_slow_us = $&vcm_slow_us
+echo vcm_steady_v = $&vcm_steady
 .endc
 .end
