@@ -30,17 +30,25 @@ transconductors' degeneration, and the reference diode sums a blend of the two.
   (8 - a)/8 of the constant-gm current from ``nb``. Both use the same
   1 um by 4 um finger as the cores' PMOS devices, so the blend is set by finger
   counts alone. a = 4 (half and half) is drawn.
-- **Common-mode levels.** MCM copies the V/R current into RCA and RCB in
-  series. vcm = V_GS(MV1) (RCA + RCB)/RV and vcmi = V_GS(MV1) RCB/RV, so both
-  are ratios of like resistors times a voltage that holds over temperature.
-  Neither follows the supply. CV1 and CV2 (0.8 pF MIM each) hold the lines
-  against kickback from the common-mode amplifiers' gates.
+- **Common-mode reference.** A current-mode bandgap sets vcm and vcmi. MG1
+  and MG2 feed the vertical PNPs QG1 and QG2 (eight of QG1), and a second
+  OTA (MGA1 to MGA5) drives their gate ``gb`` so that the emitter node ``ea``
+  equals ``eb``, the top of RG1. Each branch then carries
+  dV_BE/RG1 + V_BE/RG2, about 2.3 uA at tt, and the two temperature terms
+  cancel. MCM copies that current into RCA and RCB in series, so vcm and
+  vcmi are ratios of like resistors times V_BE and dV_BE. The current goes as
+  1/R, but V_BE moves by only kT/q for each factor e of current and dV_BE
+  not at all, so the levels follow neither the resistor corner nor the
+  supply. CV1 and CV2
+  (0.8 pF MIM each) hold the lines against kickback from the common-mode
+  amplifiers' gates.
 - **Start-up.** Each core has its own start-up: a weak PMOS pull-up (MS1,
   MSV1, about 0.1 uA) raises a node that turns on a pull-down on the core's
   PMOS gate (MS3 on ``nb``, MSV3 on ``g``). Once the core's NMOS gate reaches a
   V_GS (``na``, ``va``), MS2 or MSV2 pulls that node low and the pull-down lets
   go. MS3 pulls ``nb`` to vss and never ties it to ``na``, which held the first
-  cut at 0.3 uA at ss.
+  cut at 0.3 uA at ss. The common-mode reference has a third start-up of the
+  same kind (MSG1 to MSG3) on ``gb``, which lets go once vcm reaches a V_GS.
 - **Slice enables.** Each trim bit drives ``enbk`` through a 2/1 um inverter
   and ``enk`` through a second one. The lines are logic only. Every
   transconductor makes its own slice tail line from ``vbn`` and switches each
@@ -51,8 +59,9 @@ transconductors' degeneration, and the reference diode sums a blend of the two.
   and an NMOS pulls the line to vss, which turns the load termination off.
   The switches carry no current, so they are of minimum length.
 
-The cell holds 43 MOSFETs (22 nfet_01v8, 21 pfet_01v8), 4 res_high_po
-resistors, 3 cap_mim_m3_1 capacitors and 2 wire load estimates.
+The cell holds 53 MOSFETs (25 nfet_01v8, 2 nfet_01v8_lvt, 26 pfet_01v8),
+9 pnp_05v5 emitters in 2 instances, 7 res_high_po resistors, 4 cap_mim_m3_1
+capacitors and 2 wire load estimates.
 
 Ports
 -----
@@ -77,7 +86,7 @@ Ports
      - 1.20 V, ladder and IF amplifier output common mode (gates only)
    * - vcmi
      - out
-     - 1.16 V, IF amplifier input bias (two 100 kohm resistors)
+     - 1.155 V, IF amplifier input bias (two 100 kohm resistors)
    * - vbn
      - out
      - gate of the reference diode, 5 uA in W = 4 um, L = 4 um at tt
@@ -100,9 +109,9 @@ Sizes
    * - device
      - W/L (um)
      - note
-   * - MP1, MP2, MV3, MV4, MCM
+   * - MP1, MP2, MV3, MV4
      - 8/4, nf = 8
-     - core PMOS and the vcm copy, 5 uA
+     - core PMOS, 5 uA
    * - MN1, MN2, RB
      - 4/2, 16/2 (nf = 4), 1 x 40.6
      - constant-gm core, K = 4
@@ -121,10 +130,25 @@ Sizes
    * - MREF
      - 4/4
      - reference diode
+   * - MG1, MG2, MCM
+     - 8/4, nf = 8
+     - reference branches and the vcm copy, 2.3 uA
+   * - QG1, QG2
+     - pnp_05v5 0.68 x 0.68, 1 and 8
+     - dV_BE = (kT/q) ln 8
+   * - RG1, RG2A, RG2B
+     - 0.35 x 62, 0.35 x 520 each
+     - dV_BE and V_BE terms
+   * - MGA1, MGA2 / MGA4, MGA5 / MGA3
+     - 16/1 (nf = 4, nfet_01v8_lvt) / 4/4 (nf = 4) / 2/2
+     - reference OTA, 2.5 uA tail
+   * - CGG
+     - 20 x 20 MIM
+     - dominant pole of the reference loop
    * - RCA, RCB, CV1, CV2
-     - 1 x 23.5, 1 x 715.5, 20 x 20 MIM each
+     - 0.35 x 17.2, 0.35 x 501.2, 20 x 20 MIM each
      - common-mode levels
-   * - MS1, MSV1 / MS2, MSV2 / MS3, MSV3
+   * - MS1, MSV1, MSG1 / MS2, MSV2, MSG2 / MS3, MSV3, MSG3
      - 0.42/20 / 2/1 / 1/1
      - start-up
    * - inverters, vbnt switches
@@ -141,10 +165,21 @@ a = 4 (0.927 at -40 C and 1.053 at 85 C against 27 C). Another blend needs its
 own pair of factors there, which ``bias_current.sp`` gives as the weighted mean
 of the two pure laws.
 
-vcm moves by 1.6 mV for every micrometre of RCA, and RCB alone sets vcmi.
-The IF amplifier's headroom study put vcmi at 1.16 V, so RCB is 715.5 um and
-RCA 23.5 um, which keeps vcm at 1.20 V. vcm can go up to 1.25 V by adding
-about 31 um to RCA, and down to vcmi itself by removing RCA.
+vcmi is the IF amplifier's input level, which its headroom study put at
+1.16 V. vcm is placed as low as the transconductors' tails allow, which
+leaves the most room to the loads on X4, node 3 and X2. At 1.20 V the tails
+of the cells that sense X4 keep 52 mV at ff with the nodes 12 % above their
+peaks (``gm_headroom``), against the 50 mV aim. At 1.19 V they kept 45 mV
+there, so vcm cannot go lower without a change to the transconductor. The
+design failure note "IF amplifier follower at ff with high passives" gives
+the limit on vcmi.
+
+Each micrometre of RCA moves vcm by 2.3 mV, and each micrometre of RCB moves
+both levels by the same amount. vcm can go up to 1.25 V by adding about
+21 um to RCA. To place vcm below vcmi, MCM drives ``vcmi`` and RCA runs
+from there down to ``vcm``. RG1 sets the balance of the two temperature
+terms. 62 um gives the flattest vcm, and each micrometre more lowers vcm by
+about 7 mV and tilts it by about -0.02 mV/K.
 
 Block results
 -------------
@@ -268,21 +303,27 @@ corner's process and passives.
      - ss
      - ff
    * - vcm, lowest to highest (V)
-     - 1.196 to 1.205
-     - 1.199 to 1.214
-     - 1.203 to 1.211
+     - 1.194 to 1.200
+     - 1.194 to 1.200
+     - 1.194 to 1.201
    * - vcm, largest supply span (mV)
-     - 1.9
-     - 1.7
+     - 2.4
+     - 2.3
      - 2.4
    * - vcmi, lowest to highest (V)
-     - 1.156 to 1.165
-     - 1.159 to 1.174
-     - 1.163 to 1.170
+     - 1.152 to 1.158
+     - 1.153 to 1.158
+     - 1.152 to 1.159
    * - vcmi, largest supply span (mV)
-     - 1.8
-     - 1.7
      - 2.3
+     - 2.2
+     - 2.4
+
+With the passives at the other end of their range the same deck gives vcm
+of 1.196 to 1.204 V on ss with low passives and 1.193 to 1.198 V on ff with
+high passives (``--passives low`` and ``--passives high``). vcm is highest
+at 27 C and bows down by at most 6 mV at the ends of the temperature range,
+the curvature of V_BE.
 
 Start-up and power
 ~~~~~~~~~~~~~~~~~~
@@ -326,6 +367,38 @@ The last two columns come from ``--corner ff --temp -40 --vdd 1.7`` and
 ``--corner ss --temp 85``, the cold and low-resistor case and the hot and slow
 case.
 
+vcm has a loop and a start-up of its own, so the same deck times it apart,
+from the supply reaching 90 % to the last time it is more than 1 % off the
+steady copy's vcm.
+
+.. list-table:: vcm start-up
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - after a 1 us ramp (us)
+     - 5.4
+     - 6.2
+     - 4.8
+   * - after a 1 ms ramp (us)
+     - -76.0
+     - 42.2
+     - -135.4
+   * - steady vcm (V)
+     - 1.200
+     - 1.194
+     - 1.199
+
+A negative time means that vcm was there before the supply reached 90 %. At
+-40 C the slow ramp brings vcm within 1 % only at about 1.60 V of supply
+(also 50 and 52 us with ``--corner ss --passives low`` and
+``--corner ff --temp -40 --vdd 1.7``), when ``gb`` has risen far enough
+above the OTA's tail node. The supply's
+own range starts at 1.7 V, and the channel's start-up rows time the unit
+current only.
+
 The start-up rows of the sign-off run (``bias_startup_fast`` and
 ``bias_startup_slow``, at most 10 us) come from ``benches/startup.sp``. It
 ramps two copies of the bias, each loading ``vbn`` with 375 unit mirrors
@@ -355,9 +428,9 @@ it as ``slow_reach_us``. One corner takes 10 to 14 s of CPU with
      - ss
      - ff
    * - startup.fast_ramp_us
-     - 4.15
-     - 4.75
-     - 3.53
+     - 4.14
+     - 4.74
+     - 3.54
    * - startup.slow_ramp_us
      - 0
      - 0
@@ -388,14 +461,18 @@ and ss, and at ff it comes up 43 us after the supply reaches 90 %.
      - ff
    * - bias power at 1.8 V, 27 C (uW)
      - bias_current.sp
-     - 60.2
-     - 52.9
-     - 71.4
+     - 68.7
+     - 60.5
+     - 81.3
    * - bias power at the corner's own supply and temperature, test high (uW)
      - bias_switches.sp
-     - 60.2
-     - 46.4
-     - 80.8
+     - 68.7
+     - 52.8
+     - 92.1
+
+The bandgap raises the bias block's power at tt by 8.5 uW, from 60.2 uW.
+The channel draws 3.971 mW at tt (``signoff sim signoff/etalif.toml function
+--corner tt``), against 4 mW.
 
 Enables and test mode
 ~~~~~~~~~~~~~~~~~~~~~
@@ -451,6 +528,22 @@ Design notes
 - The first cut took vcm and vcmi from a supply divider, so vcm moved by 67 mV
   between 1.8 and 1.7 V. Both are now a current times a resistor, and they move
   by at most 2.4 mV over the supply range.
+- The second cut copied the V/R current into RCA and RCB, so vcm was
+  V_GS(MV1) (RCA + RCB)/RV. The ratio cancels the resistor corner but
+  V_GS(MV1) does not, because MV1's current goes as 1/RV. vcm reached 1.286 to
+  1.323 V at ss with low passives and fell to 1.100 V at ff with high passives
+  (crossed corners note). The bandgap's current also goes as 1/R, but V_BE
+  moves by only kT/q ln(1.45), about 10 mV, over the same span, and dV_BE not
+  at all.
+- QG1 and QG2 are the 0.68 um PNPs rather than the 3.4 um ones because their
+  V_BE is about 80 mV higher at the same current. The OTA's inputs sit at V_BE,
+  0.64 V at 85 C, and the low-threshold pair then leaves its tail 0.21 to
+  0.23 V at 85 C and 1.7 V (ss and ff). With nfet_01v8 in the pair the tail
+  kept only 0.10 to 0.16 V and fell out of saturation.
+- The reference's PMOS devices run at less than half the cores' density, which
+  keeps ``gb`` at 0.47 V at ss, 1.7 V and -40 C and gives the pair 0.15 V of
+  V_DS there. The OTA loads match that density, so ``dk`` sits within 40 mV
+  of ``gb`` and the pair's systematic offset is below 0.7 mV everywhere.
 - At ss, 1.7 V and -40 C, the PMOS gate ``g`` sits at 0.39 V and the OTA tail
   node near 0.25 V, so MA2 has only 0.13 V of V_DS. The OTA still holds
   ``vb`` within 1.3 mV of ``va`` (0.14 % of the current) in a SPICE
@@ -465,7 +558,10 @@ Not run
 -------
 
 - Mismatch samples: the OTA offset moves the V/R current by about 0.1 % per
-  millivolt, and the blend's finger ratio sets a as drawn.
+  millivolt, and the blend's finger ratio sets a as drawn. The reference
+  OTA's offset reaches vcm multiplied by (RCA + RCB)/RG1, about 8.4, so each
+  millivolt of offset moves vcm by about 8 mV. The spread of that offset
+  has not been simulated.
 - The bias's own figures inside the channel: the channel benches run with
   it, but they print the channel's figures, not the bias block's.
 - The enable edges of the full channel: the deck loads only ``en0`` and
@@ -473,3 +569,8 @@ Not run
 - The loop stability of the V/R core was checked only by a 0.2 uA step into
   ``g`` in the prototype at ss and -40 C, which settled within 0.5 us with an
   undershoot below 1 mV, and by the start-up transients.
+- The loop of the common-mode reference was checked only by a 20 nA step into
+  ``gb`` in a prototype of the same sizes, at ss (1.7 V, -40 C), ff (1.9 V,
+  85 C) and both crossings of the passives. ``ea`` overshot by at most 4 %,
+  and vcm settled to within 10 % of its step in 2.7 to 4.2 us without
+  overshoot, set by RCA + RCB and CV1. The deck was not kept.

@@ -79,7 +79,10 @@ The targets are those of the cells' notes and the limits:
 Results
 -------
 
-A figure that misses its target is marked "miss".
+A figure that misses its target is marked "miss". The tables of this
+section ran on the second cut of the bias block, whose vcm and vcmi followed
+the V/R current. The section "Bandgap common-mode reference" gives the
+reruns with the present block.
 
 .. list-table:: Bias block
    :header-rows: 1
@@ -401,7 +404,8 @@ A row's ``at`` cannot change the passives, so E and F have no row of the
 sign-off configuration. ``benches/crossed.toml`` adds them as the corners
 ``ss_rclow`` and ``ff_rchigh``, and ``make crossed`` runs the ``trim`` and
 ``im3`` benches there, outside CI, with the rows' own ``at`` conditions and
-five mismatch samples for the edge. Figures on the schematic:
+five mismatch samples for the edge. Figures on the schematic, with the second
+cut of the bias block:
 
 .. list-table::
    :header-rows: 1
@@ -445,9 +449,163 @@ trim range runs out at both crossings (code 0 at E and code 14 of 15 at F),
 because Gm follows the resistor corner and the capacitors move the same
 way. At F the noise rises with the resistors and the higher code. The IM3
 misses at E and at F and -40 C follow the vcm and headroom misses of the
-block decks above. We have not mended them: the mend is a common-mode
-reference that does not follow the resistor corner, which changes the bias
-block.
+block decks above. The section below gives the same figures with the
+bandgap common-mode reference.
+
+Bandgap common-mode reference
+-----------------------------
+
+The bias block now takes vcm and vcmi from a current-mode bandgap (bias
+block note, Design), so both hold at every corner and crossing. We reran the
+decks that the levels reach at B, C, E and F with the options of
+Conditions, and the crossed channel benches at E and F.
+
+.. list-table:: Block decks with the bandgap reference
+   :header-rows: 1
+
+   * - figure (deck)
+     - target
+     - B
+     - C
+     - E
+     - F
+   * - vcm, V (bias_levels)
+     - 1.10 to 1.25
+     - 1.195
+     - 1.198
+     - 1.196 to 1.204
+     - 1.193 to 1.198
+   * - vcmi, V (bias_levels)
+     - 1.16
+     - 1.154
+     - 1.156
+     - 1.154 to 1.162
+     - 1.151 to 1.156
+   * - start-up of the unit current / of vcm after a 1 us ramp, us (bias_startup)
+     - at most 10
+     - not run
+     - not run
+     - 3.04 / 4.13
+     - 3.90 / 7.06
+   * - IF amplifier M1 margin, V (ifa_headroom)
+     - at least 0.050
+     - 0.072
+     - 0.054
+     - 0.223
+     - 0.007, miss
+   * - IF amplifier M3 margin, V (ifa_headroom)
+     - at least 0.050
+     - 0.084
+     - 0.056
+     - 0.078
+     - 0.126
+   * - IF amplifier output stack margin, V (ifa_headroom)
+     - at least 0.050
+     - 0.041, miss
+     - 0.007, miss
+     - 0.057
+     - 0.252
+   * - IF amplifier common-mode amplifier / pbias line margin, V (ifa_headroom)
+     - at least 0.050
+     - 0.215 / 0.246
+     - 0.162 / 0.210
+     - 0.115 / 0.122
+     - 0.135 / 0.498
+   * - transconductor tail margin at the peaks / plus 12 %, mV (gm_headroom)
+     - at least 50
+     - 66 / 63
+     - 61 / 57
+     - 59 / 58
+     - 113 / 110
+   * - transconductor pair margin at the peaks / plus 12 %, mV (gm_headroom)
+     - at least 50
+     - 222 / 181
+     - 209 / 169
+     - 298 / 255
+     - 212 / 172
+   * - transconductor load margin at the peaks / plus 12 %, mV (gm_headroom)
+     - at least 50
+     - 103 / 85
+     - 82 / 64
+     - 145 / 123
+     - 288 / 268
+
+vcm is within its window everywhere, and the IF amplifier's output stack at
+E (57 mV), its M1 at C (54 mV) and the transconductor tails at F now meet
+their targets. Two misses remain and one is new:
+
+- **IF amplifier output stack at B and C (41 and 7 mV).** This is the IF
+  amplifier's own shortfall at 1.7 V and 85 C (IF amplifier note,
+  Headroom). A lower vcm would help it, but the transconductor tails at C
+  and at the locked ff corner bound vcm from below (bias block note,
+  Changing the blend and the common mode).
+- **IF amplifier M1 at F (7 mV).** vcmi no longer falls with the V/R
+  current at high passives, and the follower needs it to. The design
+  failure note "IF amplifier follower at ff with high passives" gives the
+  figures and why the bias block cannot mend it alone.
+
+The crossed channel benches ran as ``make crossed`` runs them, one core
+each and with the trim bench's mismatch samples left out:
+``signoff sim benches/crossed.toml BENCH --corner CORNER -j 1``, with
+``--samples 0`` for ``trim``.
+
+.. list-table:: Channel with the bandgap reference
+   :header-rows: 1
+
+   * - figure
+     - E (ss_rclow)
+     - F (ff_rchigh)
+   * - trim code, count
+     - 0, 145
+     - 15, 87
+   * - edge at code 7, untrimmed (MHz)
+     - 4.04
+     - 2.22
+   * - edge after trim (MHz)
+     - 3.08
+     - 2.84
+   * - edge at 85 C and 1.7 V (MHz)
+     - 2.86
+     - 2.82
+   * - attenuation at 8 MHz (dB)
+     - 39.1
+     - 43.4
+   * - noise at 1 MHz (nV/rtHz)
+     - 13.93
+     - **19.93**
+   * - IM3 at the corner (dBc)
+     - -41.4
+     - -42.4
+   * - IM3 at -40 C (dBc)
+     - -41.4
+     - **-9.7**
+   * - IM3 at 85 C and 1.7 V (dBc)
+     - **-36.5**
+     - -40.5
+
+The trim range still runs out at both crossings, now at code 15 of 15 at F,
+and the noise at F (19.93 nV/rtHz, 19.77 before) still misses. Both follow
+Gm and the resistors, which the common mode does not touch.
+
+IM3 at E improves by 1.8 dB at the corner and by 8.3 dB at 85 C and 1.7 V,
+where the IF amplifier's output stack no longer runs out of room, but the
+hot figure still misses. At F and -40 C IM3 is worse than before, and the
+bench shows why the common mode is not the cause: the tails of the nine
+cells read 23 to 33 uA there against 78 to 113 uA at 85 C, and node 1
+swings 0.56 V while the other ladder nodes swing only 0.07 to 0.13 V (0.25
+to 0.34 V at 85 C). The bias block's unit
+current at that condition is 3.82 uA (``bias_current`` with
+``--corner ff --passives high``, -40 C and 1.9 V), close to its law. The
+starved tails at F and -40 C are not yet understood. The IF amplifier's M1,
+which keeps 7 mV at F and 85 C, is one suspect, and the transconductor's
+tail line at code 15 is another.
+
+The trim bench also prints the tails' headroom in the channel
+(``headroom_tail_mv``). At E it reads 39 mV at code 0, and 17 mV at 85 C
+and 1.7 V, against 92, 84 and 75 mV at tt, ss and ff at their own codes
+(``signoff sim signoff/etalif.toml trim --corner C``). With vcm at 1.29 to
+1.32 V the tails at E had some 0.1 V more. We did not rerun that bench on
+the earlier bias block, so there is no figure to compare.
 
 Not run
 -------
@@ -459,3 +617,6 @@ Not run
 - The block decks for IM3, noise, gain and Gm against code, and the test
   cells with ``test`` low, at any crossing.
 - Mismatch samples at the crossings.
+- With the bandgap reference: the block decks at A and D, ``ifa_loops``,
+  ``gm_cmfb`` and the test-mode cells at any crossing, and the trim bench's
+  mismatch samples at E and F.
