@@ -541,8 +541,8 @@ Design notes
   0.23 V at 85 C and 1.7 V (ss and ff). With nfet_01v8 in the pair the tail
   kept only 0.10 to 0.16 V and fell out of saturation.
 - The reference's PMOS devices run at less than half the cores' density, which
-  keeps ``gb`` at 0.47 V at ss, 1.7 V and -40 C and gives the pair 0.15 V of
-  V_DS there. The OTA loads match that density, so ``dk`` sits within 40 mV
+  keeps ``gb`` at 0.47 V at 1.7 V and -40 C and gives the pair 0.16 V of
+  V_DS there at ss and 0.14 V at ff. The OTA loads match that density, so ``dk`` sits within 40 mV
   of ``gb`` and the pair's systematic offset is below 0.7 mV everywhere.
 - At ss, 1.7 V and -40 C, the PMOS gate ``g`` sits at 0.39 V and the OTA tail
   node near 0.25 V, so MA2 has only 0.13 V of V_DS. The OTA still holds
