@@ -51,7 +51,9 @@ vreset rsts 0 pwl(0 0 0.4u 0 0.402u {{vdd}})
 rreset rsts rst_n 1k
 xcounter vdd 0 clk_d rst_n tst osc count0 count1 count2 count3 count4 count5 count6 count7 count8 done overflow fail
 + etalif_counter_cosim
-.options method=gear
+* Trapezoidal integration: with Gear the run took 157 s at tt against 97 s, because Gear damps the
+* oscillation and needs more steps to hold its error; the count was 110 with both.
+.options method=trap
 .control
 * With an XSPICE device in the circuit ngspice tightens trtol from 7 to 1 for every device. The
 * counter's bridges need no tighter step than the analog default, and the clock's edges are

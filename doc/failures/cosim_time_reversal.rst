@@ -36,4 +36,6 @@ Fix
   largest step of the test-mode deck (10 ns). An output then always falls
   after the step that made it, and the step is never cut. The outputs reach
   ngspice 20 ns after the clock edge, which no bench reads. The runs at tt,
-  ss and ff printed no error.
+  ss and ff printed no error, nor did the sign-off runs since. The decks
+  have since moved from Gear to the trapezoidal rule, which the digital clock
+  allows (``doc/failures/testmode_time.rst``).

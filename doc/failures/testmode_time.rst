@@ -35,3 +35,9 @@ Fix
   subcircuit. Alone at tt the transient took 157 s and 3543 accepted time
   points, with the same count of 110 (``ngspice -b`` on the test-mode deck of
   the ``trim`` bench).
+
+  The deck now integrates with the trapezoidal rule. The Gear method was
+  kept from the analog clock's trials (``doc/failures/cosim_time_reversal.rst``),
+  and it damps the oscillation, so it needs more steps to hold its error. The
+  same transient at tt took 97 s and 2569 accepted time points with the
+  trapezoidal rule, with the same count of 110.
