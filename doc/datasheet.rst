@@ -59,7 +59,7 @@ and capacitors high) and ff (1.9 V, 85 C, resistors and capacitors low).
 Performance
 -----------
 
-The figures come from one ``.ci/run`` on a clean clone of commit d847b65
+The figures come from one ``.ci/run`` on a clean clone of commit 50f8b3f
 (``signoff run signoff/etalif.toml -j 8``, its ``spec/values.csv``). The
 typical figure is the tt corner, and the minimum and maximum are taken over
 tt, ss and ff. The netlist column says what was simulated:
@@ -77,36 +77,36 @@ tt, ss and ff. The netlist column says what was simulated:
 figure                                        limit         min     typ     max     unit     netlist         status
 ============================================  ============  ======  ======  ======  =======  ==============  ==================
 -3 dB edge after trim                         2.76 to 3.24  2.95    2.95    3.03    MHz      extracted core  met
-edge after trim, 5 mismatch samples at tt     2.76 to 3.24  2.94            3.05    MHz      extracted core  met
+edge after trim, 5 mismatch samples at tt     2.76 to 3.24  2.94            2.96    MHz      extracted core  met
 edge after trim, ss and ff at 1.7 V and 85 C  2.76 to 3.24  2.82            2.92    MHz      extracted core  met         
 edge at code 7, untrimmed                     none          2.42    2.95    3.72    MHz      extracted core  reported
-attenuation at 8 MHz against 1 MHz            at least 35   40.51   41.03   41.03   dB       extracted core  met
-input-referred noise at 1 MHz                 at most 18    15.83   16.82   17.37   nV/rtHz  extracted core  met
-input-referred noise at 1 MHz, stretch        at most 12    15.83   16.82   17.37   nV/rtHz  extracted core  missed
-IM3, 2 x 50 mV at 1.9 and 2.1 MHz             at most -40   -44.98  -43.02  -39.33  dBc      extracted core  missed at ff
-IM3, tt and ff at -40 C                       at most -40   -43.11          -41.70  dBc      extracted core  met
-IM3, ss and ff at 1.7 V and 85 C              at most -40   -44.60          -36.08  dBc      extracted core  missed at ff
-passband gain at 1 MHz                        8 to 12       9.52    9.59    9.63    dB       extracted core  met
-passband gain at 1 MHz, tt                    9 to 11               9.59            dB       extracted core  met
-supply power, normal mode, tt                 at most 4             3.97            mW       extracted core  met
-test-mode start-up                            at most 20    4.4     5.4     6.0     us       extracted core  met
-edge predicted from the count, error          at most 5     0.01    0.01    1.99    %        extracted core  met
-phase margin, transconductor CM loops         at least 45   83.9    84.7    85.7    deg      extracted core  met
-phase margin, IF amplifier buffer loop        at least 45   75.1    76.8    78.1    deg      extracted core  met
-phase margin, IF amplifier CM loop            at least 45   116.6   119.4   121.6   deg      extracted core  met
-bias start-up, 1 us supply ramp               at most 10    3.53    4.15    4.75    us       schematic       met
+attenuation at 8 MHz against 1 MHz            at least 35   40.53   41.03   41.03   dB       extracted core  met
+input-referred noise at 1 MHz                 at most 18    15.83   16.82   17.36   nV/rtHz  extracted core  met
+input-referred noise at 1 MHz, stretch        at most 12    15.83   16.82   17.36   nV/rtHz  extracted core  missed
+IM3, 2 x 50 mV at 1.9 and 2.1 MHz             at most -40   -45.03  -43.03  -39.38  dBc      extracted core  missed at ff
+IM3, tt and ff at -40 C                       at most -40   -43.09          -41.66  dBc      extracted core  met
+IM3, ss and ff at 1.7 V and 85 C              at most -40   -44.78          -36.68  dBc      extracted core  missed at ff
+passband gain at 1 MHz                        8 to 12       9.54    9.60    9.65    dB       extracted core  met
+passband gain at 1 MHz, tt                    9 to 11               9.60            dB       extracted core  met
+supply power, normal mode, tt                 at most 4             3.96            mW       extracted core  met
+test-mode start-up                            at most 20    4.4     5.4     6.2     us       extracted core  met
+edge predicted from the count, error          at most 5     0.02    0.02    2.01    %        extracted core  met
+phase margin, transconductor CM loops         at least 45   84.0    84.7    85.7    deg      extracted core  met
+phase margin, IF amplifier buffer loop        at least 45   75.0    76.8    78.0    deg      extracted core  met
+phase margin, IF amplifier CM loop            at least 45   117.0   119.5   121.9   deg      extracted core  met
+bias start-up, 1 us supply ramp               at most 10    3.54    4.14    4.74    us       schematic       met
 bias start-up, 1 ms supply ramp               at most 10    0       0       0       us       schematic       met
 counter bench failures                        0                     0                        RTL             met
 counter unknown outputs after reset           0                     0                        RTL             met
 counter worst setup slack                     at least 0            21.664          ns       routed          met
 counter worst hold slack                      at least 0            0.208           ns       routed          met
 counter router violations                     0                     0                        routed          met
-model against transistors, -3 dB edge         at most 3     0.16    1.24    1.98    %        model           met               
-peak SFDR in 2 MHz, stretch                   at least 56   57.49   58.00   58.96   dB       model           met               
+model against transistors, -3 dB edge         at most 3     0.15    1.24    1.98    %        model           met               
+peak SFDR in 2 MHz, stretch                   at least 56   57.56   58.00   58.91   dB       model           met               
 ============================================  ============  ======  ======  ======  =======  ==============  ==================
 
 Two binding rows miss their limits in this run. IM3 misses its limit at ff
-(-39.3 dBc) and at ff with 1.7 V and 85 C (-36.1 dBc). Both stand in
+(-39.4 dBc) and at ff with 1.7 V and 85 C (-36.7 dBc). Both stand in
 ``signoff/pending``, and ``doc/failures/im3_tails.rst`` gives the cause. The
 noise stretch row (12 nV/rtHz) is missed as well, and it gates nothing. The
 model rows compare the Verilog-A model, fitted to block runs at each corner's
@@ -122,7 +122,7 @@ over supply and temperature. The tester does the following:
    ``trim[3:0]`` to 7. The procedure's constants are taken at code 7.
 2. Raise ``test``. The counter waits for a valid oscillation, counts both
    edges of ``osc`` over 256 reference cycles (15.64 us) and then asserts
-   ``done``. In the sign-off run ``done`` rose 21.7 to 23.8 us after
+   ``done``. In the sign-off run ``done`` rose 21.8 to 24.6 us after
    ``test``, and a run that still counts ends at most 58.3 us after it. A
    part whose oscillation never becomes valid sets ``done`` and ``fail``
    40.1 us after ``test``.
@@ -159,8 +159,8 @@ corner  count  code  edge at code 7     edge after trim
                      (MHz, at corner)   (MHz, at corner)
 ======  =====  ====  =================  =====================
 tt      110    7     2.95               2.95
-ss      90     14    2.42               3.03
-ff      141    1     3.72               2.95
+ss      89     14    2.42               3.03
+ff      142    1     3.72               2.95
 ======  =====  ====  =================  =====================
 
 Largest input near the edge
@@ -176,12 +176,12 @@ and IM3 has not been simulated at that level.
 Curves
 ------
 
-The curves are made by ``doc/plots.py`` (``make plots``) from two runs: the
-sign-off run named above, and ``make datasheet`` on commit b3b0510 with the
-datasheet bench added (``benches/datasheet.py``, at tt, on the same extracted
-core, whose response at each code the later trim constants do not change). We
-made the pictures with ``python3 doc/plots.py --signoff DIR --datasheet RUN --commit d847b65 --datasheet-commit b3b0510``, with
-``DIR`` the sign-off run's ``build/signoff/etalif/spec`` and ``RUN`` the datasheet run's
+The curves are made by ``doc/plots.py`` (``make plots``) from two runs on a
+clean clone of commit 50f8b3f: the sign-off run named above, and ``make
+datasheet`` (``benches/datasheet.py``, at tt, on the same extracted core). We
+made the pictures with ``python3 doc/plots.py --signoff DIR --datasheet RUN
+--commit 50f8b3f``, with ``DIR`` the sign-off run's
+``build/signoff/etalif/spec`` and ``RUN`` the datasheet run's
 ``build/datasheet/spec/datasheet/tt``.
 
 .. figure:: datasheet_response.png

@@ -202,10 +202,13 @@ Where a run is named, the figure comes from ``signoff run`` on
      - vcm was 0.666·vdd (1.133 V at 1.7 V) while the block decks assumed
        1.20 V.
      - serious
-     - vcm and vcmi come from a copy of the V/R current in two res_high_po
-       resistors: 1.196 to 1.214 V and 1.156 to 1.174 V over the corners,
-       -40 to 85 C and 1.7 to 1.9 V, each within 2.4 mV over the supply
-       range. Block decks instantiate the bias block and take its vcm.
+     - vcm and vcmi come from the current of a current-mode bandgap in two
+       res_high_po resistors, so they follow neither the supply nor the
+       resistor corner: 1.194 to 1.201 V and 1.152 to 1.159 V over the
+       corners, -40 to 85 C and 1.7 to 1.9 V, and 1.193 to 1.204 V with the
+       passives crossed against the process. A first fix took them from a
+       copy of the V/R current, which put vcm at 1.29 to 1.32 V at ss with
+       low passives. Block decks instantiate the bias block and take its vcm.
      - ``benches/blocks/bias_levels.sp`` at tt, ss and ff; every kept block
        deck checks the bias block's reference current.
    * - R12

@@ -5,15 +5,16 @@ from a passive mixer (400 ohm source), amplifies it by 10 dB and shapes it with 
 Butterworth gm-C ladder at 3.0 MHz with 10 kohm terminations. The ladder's two floating inductors
 are gyrators with unequal transconductances, sized for equal peak swing on every node. Each
 transconductor is a degenerated pair with a common tail and degenerated loads, biased by a blend of
-a V/R and a constant-gm current, and a 4-bit word switches binary slices of all of them together. In test mode the
-last gyrator oscillates, a counter measures it against the 16.368 MHz reference clock, and a
-Python procedure turns the count into the trim word.
+a V/R and a constant-gm current, with common-mode levels from a bandgap, and a 4-bit word switches
+binary slices of all of them together. In test mode the last gyrator oscillates, a counter
+measures it against the 16.368 MHz reference clock, and a Python procedure turns the count into the
+trim word.
 
 ```
  inp/inn --> IFA --> node1 -[L2 gyrator]- node3 -[L4 gyrator]- node5 --> outp/outn
              |R2      C1                  C3                   C5  gm termination (off in test)
              |                                                 -G + kick (test) -> squarer -> osc -> counter -> count[8:0]
- bias (V/R and constant-gm blend, V_CM, slice enables) --> every block        clk --^
+ bias (V/R and constant-gm blend, bandgap V_CM, slice enables) --> every block clk --^
 ```
 
 ## Results
@@ -22,52 +23,51 @@ The cells were rebuilt for dynamic range at Rt = 10 kohm (see `doc/design.rst`),
 core is drawn in Magic (`doc/gyr2_core.rst`). Rows that are not met stand in `signoff/pending` with
 their figures. The datasheet is `doc/datasheet.rst`.
 
-The figures below come from one `.ci/run` on a clean clone of commit d847b65 (`signoff run` on
+The figures below come from one `.ci/run` on a clean clone of commit 50f8b3f (`signoff run` on
 `signoff/etalif.toml` and `signoff/etalif_gyr2.toml`, `-j 8`), at the three corners of the lock
 (tt 1.8 V 27 C; ss 1.7 V -40 C with resistors and capacitors high; ff 1.9 V 85 C with both low), with
 five mismatch samples for the edge. Every channel bench ran on the extracted L2 core (its layout,
 capacitance only, with each transistor's fingers joined) and on the schematics of every other cell.
 The startup bench runs the bias block's schematic alone, the model bench the Verilog-A model fitted
 to block runs, and the counter rows come from Icarus and the routed flow. `signoff sim
-signoff/etalif.toml BENCH --corner tt` repeats one corner. That run took 27.0 minutes on eight cores
-and 149.0 CPU-minutes. A second `.ci/run` on a clean clone of commit 9738394, which changes only
-documents, gave the same figures in 25.6 minutes and 146.3 CPU-minutes.
+signoff/etalif.toml BENCH --corner tt` repeats one corner. That run took 17.4 minutes on eight cores
+and 97.5 CPU-minutes, with nothing else running on the machine.
 
 | figure | limit | tt | ss | ff | bench | source | status |
 |---|---|---|---|---|---|---|---|
 | -3 dB edge after trim (MHz) | 2.76 to 3.24 | 2.95 | 3.03 | 2.95 | trim | extracted core | met |
-| edge, 5 mismatch samples at tt (MHz) | 2.76 to 3.24 | 2.94 to 3.05 | | | trim | extracted core | met |
+| edge, 5 mismatch samples at tt (MHz) | 2.76 to 3.24 | 2.94 to 2.96 | | | trim | extracted core | met |
 | edge at 1.7 V and 85 C after trim (MHz) | 2.76 to 3.24 | | 2.82 | 2.92 | trim | extracted core | met |
 | edge at code 7, untrimmed (MHz) | reported | 2.95 | 2.42 | 3.72 | trim | extracted core | reported |
-| trim code picked by the procedure (count) | | 7 (110) | 14 (90) | 1 (141) | trim | extracted core | |
+| trim code picked by the procedure (count) | | 7 (110) | 14 (89) | 1 (142) | trim | extracted core | |
 | attenuation at 8 MHz against 1 MHz (dB) | at least 35 | 41.0 | 40.5 | 41.0 | trim | extracted core | met |
-| input-referred noise at 1 MHz (nV/rtHz) | at most 18 | 16.82 | 15.83 | 17.37 | trim | extracted core | met |
-| IM3, 2 x 50 mV at 1.9 and 2.1 MHz (dBc) | at most -40 | -43.0 | -45.0 | -39.3 | im3 | extracted core | open at ff |
+| input-referred noise at 1 MHz (nV/rtHz) | at most 18 | 16.82 | 15.83 | 17.36 | trim | extracted core | met |
+| IM3, 2 x 50 mV at 1.9 and 2.1 MHz (dBc) | at most -40 | -43.0 | -45.0 | -39.4 | im3 | extracted core | open at ff |
 | IM3 at -40 C (dBc) | at most -40 | -43.1 | | -41.7 | im3 | extracted core | met |
-| IM3 at 1.7 V and 85 C (dBc) | at most -40 | | -44.6 | -36.1 | im3 | extracted core | open at ff |
-| test-mode start-up (us) | at most 20 | 5.4 | 6.0 | 4.4 | testmode | extracted core | met |
-| edge predicted from the count (%) | at most 5 | 0.01 | 1.99 | 1.02 | testmode | extracted core | met |
-| passband gain at 1 MHz (dB) | 9 to 11 at tt, 8 to 12 | 9.59 | 9.52 | 9.63 | function | extracted core | met |
-| supply power, normal mode (mW) | at most 4 at tt | 3.97 | | | function | extracted core | met |
-| phase margin, transconductor common-mode loops in the channel (deg) | at least 45 | 84.7 | 85.7 | 83.9 | stability | extracted core | met |
-| phase margin, IF amplifier buffer loop (deg) | at least 45 | 76.8 | 75.1 | 78.1 | stability | extracted core | met |
-| phase margin, node 1 (IF amplifier common-mode loop with L2 gm2a) (deg) | at least 45 | 119.4 | 116.6 | 121.6 | stability | extracted core | met |
-| bias start-up, 1 us / 1 ms supply ramp (us) | at most 10 | 4.15 / 0 | 4.75 / 0 | 3.53 / 0 | startup | schematic | met |
-| model against transistors, -3 dB edge (%) | at most 3 | 1.24 | 1.98 | 0.16 | model | model and extracted core | met |
-| peak SFDR in 2 MHz, on the model (dB) | stretch, 56 | 58.0 | 59.0 | 57.5 | model | model | met |
+| IM3 at 1.7 V and 85 C (dBc) | at most -40 | | -44.8 | -36.7 | im3 | extracted core | open at ff |
+| test-mode start-up (us) | at most 20 | 5.4 | 6.2 | 4.4 | testmode | extracted core | met |
+| edge predicted from the count (%) | at most 5 | 0.02 | 2.01 | 1.01 | testmode | extracted core | met |
+| passband gain at 1 MHz (dB) | 9 to 11 at tt, 8 to 12 | 9.60 | 9.54 | 9.65 | function | extracted core | met |
+| supply power, normal mode (mW) | at most 4 at tt | 3.96 | | | function | extracted core | met |
+| phase margin, transconductor common-mode loops in the channel (deg) | at least 45 | 84.7 | 85.7 | 84.0 | stability | extracted core | met |
+| phase margin, IF amplifier buffer loop (deg) | at least 45 | 76.8 | 75.0 | 78.0 | stability | extracted core | met |
+| phase margin, node 1 (IF amplifier common-mode loop with L2 gm2a) (deg) | at least 45 | 119.5 | 117.0 | 121.9 | stability | extracted core | met |
+| bias start-up, 1 us / 1 ms supply ramp (us) | at most 10 | 4.14 / 0 | 4.74 / 0 | 3.54 / 0 | startup | schematic | met |
+| model against transistors, -3 dB edge (%) | at most 3 | 1.24 | 1.98 | 0.15 | model | model and extracted core | met |
+| peak SFDR in 2 MHz, on the model (dB) | stretch, 56 | 58.0 | 58.9 | 57.6 | model | model | met |
 | counter bench failures, unknown outputs after reset | 0 | 0, 0 | | | counter_rtl | RTL | met |
 | counter setup / hold slack, slow and fast, 5 % derate (ns) | at least 0 | 21.66 / 0.21 | | | counter_flow | routed counter | met |
 | counter router violations | 0 | 0 | | | counter_flow | routed counter | met |
-| L2 inductance, nodes 1 to 3 at 1 MHz (uH) | 815.5 to 901.3 | 841.7 | | | gyr2_inductance | extracted core | met |
+| L2 inductance, nodes 1 to 3 at 1 MHz (uH) | 815.5 to 901.3 | 841.8 and 843.4 | | | gyr2_inductance | extracted core | met |
 
 The L2 core's configuration passed DRC (KLayout deck and Magic), LVS, extraction and its layout
 fault. The trim bench also prints, without a limit, the smallest V_DS - V_DSAT of each group of
-devices at the operating point (tails 95, 99 and 83 mV at tt, ss and ff), the noise of the
-mismatch samples (16.78 to 16.96 nV/rtHz at tt) and the noise breakdown. The stability bench breaks
+devices at the operating point (tails 92, 84 and 75 mV at tt, ss and ff), the noise of the
+mismatch samples (16.81 to 17.01 nV/rtHz at tt) and the noise breakdown. The stability bench breaks
 every loop inside the whole channel and prints the split of load current between the two cells on
 each shared node (`doc/loops.rst`). The im3 bench prints each probed transconductor's tail current,
 its peak-to-tail ratio and the swing of every ladder node; the testmode bench prints the oscillation
-amplitude (0.35 V peak differential at tt). The cells inside the extracted core are not probed. The
+amplitude (0.36 V peak differential at tt). The cells inside the extracted core are not probed. The
 corners that cross the passives against the transistors are in `doc/crossed_corners.rst`.
 
 ## Use
