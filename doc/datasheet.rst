@@ -59,7 +59,7 @@ and capacitors high) and ff (1.9 V, 85 C, resistors and capacitors low).
 Performance
 -----------
 
-The figures come from one ``.ci/run`` on a clean clone of commit 50f8b3f
+The figures come from one ``.ci/run`` on a clean clone of commit e06d387
 (``signoff run signoff/etalif.toml -j 8``, its ``spec/values.csv``). The
 typical figure is the tt corner, and the minimum and maximum are taken over
 tt, ss and ff. The netlist column says what was simulated:
@@ -86,9 +86,9 @@ input-referred noise at 1 MHz, stretch        at most 12    15.83   16.82   17.3
 IM3, 2 x 50 mV at 1.9 and 2.1 MHz             at most -40   -45.03  -43.03  -39.38  dBc      extracted core  missed at ff
 IM3, tt and ff at -40 C                       at most -40   -43.09          -41.66  dBc      extracted core  met
 IM3, ss and ff at 1.7 V and 85 C              at most -40   -44.78          -36.68  dBc      extracted core  missed at ff
-passband gain at 1 MHz                        8 to 12       9.54    9.60    9.65    dB       extracted core  met
+passband gain at 1 MHz                        8 to 12       9.54    9.60    9.64    dB       extracted core  met
 passband gain at 1 MHz, tt                    9 to 11               9.60            dB       extracted core  met
-supply power, normal mode, tt                 at most 4             3.96            mW       extracted core  met
+supply power, normal mode, tt                 at most 4             3.97            mW       extracted core  met
 test-mode start-up                            at most 20    4.4     5.4     6.2     us       extracted core  met
 edge predicted from the count, error          at most 5     0.02    0.02    2.01    %        extracted core  met
 phase margin, transconductor CM loops         at least 45   84.0    84.7    85.7    deg      extracted core  met
@@ -177,7 +177,8 @@ Curves
 ------
 
 The curves are made by ``doc/plots.py`` (``make plots``) from two runs on a
-clean clone of commit 50f8b3f: the sign-off run named above, and ``make
+clean clone of commit 50f8b3f: its sign-off run, which differs from the one
+named above only in the function bench's read-out window, and ``make
 datasheet`` (``benches/datasheet.py``, at tt, on the same extracted core). We
 made the pictures with ``python3 doc/plots.py --signoff DIR --datasheet RUN
 --commit 50f8b3f``, with ``DIR`` the sign-off run's

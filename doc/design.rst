@@ -188,15 +188,15 @@ their noise is common mode.
 Results
 -------
 
-A sign-off run on a clean clone (``.ci/run`` on commit 50f8b3f), with the
+A sign-off run on a clean clone (``.ci/run`` on commit e06d387), with the
 channel on the extracted L2 core and the bandgap common mode, gave at tt, ss
 and ff: the edge after trim at 2.95, 3.03 and 2.95 MHz (2.94 to 2.96 MHz in
 five mismatch samples, 2.82 and 2.92 MHz at 1.7 V and 85 C on ss and ff),
 noise at 16.82, 15.83 and 17.36 nV/rtHz, IM3 at -43.0, -45.0 and -39.4 dBc,
-and 3.96 mW at tt. IM3 at ff misses its row, and so does ff at 1.7 V and
+and 3.97 mW at tt. IM3 at ff misses its row, and so does ff at 1.7 V and
 85 C (-36.7 dBc). The README's table has every figure.
 
-The same run took 17.4 minutes on eight cores and 97.5 CPU-minutes, with the
+The same run took 16.7 minutes on eight cores and 99.8 CPU-minutes, with the
 layout checks, the counter's flow and the model bench in it. Its 13 test-mode
 transients with the counter in d_cosim are still the longest runs, at about
 100 s each alone at tt, now that the reference clock is a digital source

@@ -23,15 +23,15 @@ The cells were rebuilt for dynamic range at Rt = 10 kohm (see `doc/design.rst`),
 core is drawn in Magic (`doc/gyr2_core.rst`). Rows that are not met stand in `signoff/pending` with
 their figures. The datasheet is `doc/datasheet.rst`.
 
-The figures below come from one `.ci/run` on a clean clone of commit 50f8b3f (`signoff run` on
+The figures below come from one `.ci/run` on a clean clone of commit e06d387 (`signoff run` on
 `signoff/etalif.toml` and `signoff/etalif_gyr2.toml`, `-j 8`), at the three corners of the lock
 (tt 1.8 V 27 C; ss 1.7 V -40 C with resistors and capacitors high; ff 1.9 V 85 C with both low), with
 five mismatch samples for the edge. Every channel bench ran on the extracted L2 core (its layout,
 capacitance only, with each transistor's fingers joined) and on the schematics of every other cell.
 The startup bench runs the bias block's schematic alone, the model bench the Verilog-A model fitted
 to block runs, and the counter rows come from Icarus and the routed flow. `signoff sim
-signoff/etalif.toml BENCH --corner tt` repeats one corner. That run took 17.4 minutes on eight cores
-and 97.5 CPU-minutes, with nothing else running on the machine.
+signoff/etalif.toml BENCH --corner tt` repeats one corner. That run took 16.7 minutes on eight cores
+and 99.8 CPU-minutes, with nothing else running on the machine.
 
 | figure | limit | tt | ss | ff | bench | source | status |
 |---|---|---|---|---|---|---|---|
@@ -47,8 +47,8 @@ and 97.5 CPU-minutes, with nothing else running on the machine.
 | IM3 at 1.7 V and 85 C (dBc) | at most -40 | | -44.8 | -36.7 | im3 | extracted core | open at ff |
 | test-mode start-up (us) | at most 20 | 5.4 | 6.2 | 4.4 | testmode | extracted core | met |
 | edge predicted from the count (%) | at most 5 | 0.02 | 2.01 | 1.01 | testmode | extracted core | met |
-| passband gain at 1 MHz (dB) | 9 to 11 at tt, 8 to 12 | 9.60 | 9.54 | 9.65 | function | extracted core | met |
-| supply power, normal mode (mW) | at most 4 at tt | 3.96 | | | function | extracted core | met |
+| passband gain at 1 MHz (dB) | 9 to 11 at tt, 8 to 12 | 9.60 | 9.54 | 9.64 | function | extracted core | met |
+| supply power, normal mode (mW) | at most 4 at tt | 3.97 | | | function | extracted core | met |
 | phase margin, transconductor common-mode loops in the channel (deg) | at least 45 | 84.7 | 85.7 | 84.0 | stability | extracted core | met |
 | phase margin, IF amplifier buffer loop (deg) | at least 45 | 76.8 | 75.0 | 78.0 | stability | extracted core | met |
 | phase margin, node 1 (IF amplifier common-mode loop with L2 gm2a) (deg) | at least 45 | 119.5 | 117.0 | 121.9 | stability | extracted core | met |
