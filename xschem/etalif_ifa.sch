@@ -76,14 +76,14 @@ C {devices/capa.sym} 130 210 0 0 {name=CW_fbpi m=1 value=10f footprint=1206 devi
 C {lab_pin.sym} 130 240 0 0 {name=l12 sig_type=std_logic lab=vss}
 
 T {P HALF: FOLLOWER} 260 -470 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 320 -290 0 0 {name=RS2P W=2.85 L=8.28 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 -290 0 0 {name=RS2P W=2.85 L=27.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 -320 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 -290 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {1.09 k, 0.12 V at 115 uA. pbias must stay} 360 -330 0 0 0.15 0.15 {}
-T {above M6's V_DSAT at ss} 360 -315 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M2P L=1 W=99 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 -200 0 0 {name=l15 sig_type=std_logic lab=pbias}
-T {11 x M7: 115 uA. R1's peak is 0.68 of it at tt} 360 -210 0 0 0.15 0.15 {}
+T {3.3 k, 0.38 V at 115 uA, for the noise of M2.} 360 -330 0 0 0.15 0.15 {}
+T {fbpo's crest at ff and 1.7 V leaves no more} 360 -315 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=M2P L=1 W=99 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 280 -200 0 0 {name=l15 sig_type=std_logic lab=pbias2}
+T {23 x M7B: 115 uA. R1's peak is 0.68 of it at tt} 360 -210 0 0 0.15 0.15 {}
 N 320 -260 320 -230 {lab=s2p}
 N 320 -200 340 -200 {lab=s2p}
 N 340 -200 340 -230 {lab=s2p}
@@ -138,12 +138,12 @@ C {devices/capa.sym} 900 -20 0 0 {name=CW_xn m=1 value=10f footprint=1206 device
 C {lab_pin.sym} 900 10 0 0 {name=l22 sig_type=std_logic lab=vss}
 
 T {N HALF: FOLLOWER} 1000 -470 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 -290 0 0 {name=RS2N W=2.85 L=8.28 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 -290 0 0 {name=RS2N W=2.85 L=27.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1080 -320 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 -290 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {as RS2P} 1100 -320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 1 {name=M2N L=1 W=99 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -200 0 1 {name=l25 sig_type=std_logic lab=pbias}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -200 0 1 {name=M2N L=1 W=99 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1120 -200 0 1 {name=l25 sig_type=std_logic lab=pbias2}
 T {as M2P} 1140 -240 0 0 0.15 0.15 {}
 N 1080 -260 1080 -230 {lab=s2n}
 N 1080 -200 1060 -200 {lab=s2n}
@@ -222,9 +222,9 @@ T {PBIAS LINE} 1940 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 2020 10 0 0 {name=RS7 W=1.41 L=50.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2020 -20 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2000 10 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {12 k, 11 x RS2 and 8 x RS5} 2060 -10 0 0 0.15 0.15 {}
+T {12 k, 8 x RS5} 2060 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 100 0 0 {name=M7 L=1 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {one finger of M2 and M5} 2060 110 0 0 0.15 0.15 {}
+T {one finger of M5} 2060 110 0 0 0.15 0.15 {}
 N 2020 40 2020 70 {lab=s7}
 N 2020 100 2040 100 {lab=s7}
 N 2040 100 2040 70 {lab=s7}
@@ -341,3 +341,25 @@ C {lab_wire.sym} 2600 -30 0 0 {name=w13 lab=s13b}
 C {lab_wire.sym} 2340 50 0 0 {name=w14 lab=sensea}
 C {lab_wire.sym} 2700 50 0 0 {name=w15 lab=senseb}
 C {lab_wire.sym} 2520 250 0 0 {name=w16 lab=tail}
+T {PBIAS2 LINE} 1940 440 0 0 0.3 0.3 {}
+T {M2 has its own line so that RS2 can drop 0.38 V. A regular pfet here would leave pbias2 near 0.14 V at ss and M6B in triode, so the diode and M2 are low-threshold devices.} 1940 470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2020 570 0 0 {name=RS7B W=0.69 L=165 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 540 0 0 {name=l72 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 570 0 0 {name=l73 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 600 0 1 {name=l74 sig_type=std_logic lab=s7b}
+T {80 k, 23 x RS2} 2060 560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 660 0 0 {name=M7B L=1 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 630 0 1 {name=l75 sig_type=std_logic lab=s7b}
+C {lab_pin.sym} 2020 660 0 1 {name=l76 sig_type=std_logic lab=s7b}
+C {lab_pin.sym} 1980 660 0 0 {name=l77 sig_type=std_logic lab=pbias2}
+C {lab_pin.sym} 2020 690 0 1 {name=l78 sig_type=std_logic lab=pbias2}
+T {half a finger of M2} 2060 670 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2160 720 0 0 {name=CW_pbias2 m=1 value=20f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 2160 690 0 0 {name=l79 sig_type=std_logic lab=pbias2}
+C {lab_pin.sym} 2160 750 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 770 0 0 {name=M6B L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 740 0 1 {name=l81 sig_type=std_logic lab=pbias2}
+C {lab_pin.sym} 1980 770 0 0 {name=l82 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2020 770 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 800 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {5 uA, a copy of the reference diode} 1900 810 0 0 0.15 0.15 {}

@@ -27,7 +27,7 @@ if reference_ua < 3.5 or reference_ua > 6.5
 end
 
 * the cell's own current, summed over every branch to vss, so the bias block's is left out
-let idle_ma = (@m.x1.xm1p.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm1n.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm4p.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm4n.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm6.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm8.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm11.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm12a.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm12b.msky130_fd_pr__nfet_01v8[id]) * 1000
+let idle_ma = (@m.x1.xm1p.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm1n.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm4p.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm4n.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm6.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm6b.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm8.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm11.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm12a.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm12b.msky130_fd_pr__nfet_01v8[id]) * 1000
 let power_mw = idle_ma * v(vdd)
 let vout_cm_v = (v(outp) + v(outn)) / 2
 let vcmi_v = v(vcmi)

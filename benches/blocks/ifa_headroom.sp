@@ -44,17 +44,19 @@ foreach vin -0.1 0 0.1
   let margin_m11 = abs(@m.x1.xm11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xm11.msky130_fd_pr__nfet_01v8[vdsat])
   let margin_m12a = abs(@m.x1.xm12a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xm12a.msky130_fd_pr__nfet_01v8[vdsat])
   let margin_m12b = abs(@m.x1.xm12b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xm12b.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin_m2p = abs(@m.x1.xm2p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xm2p.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin_m2p = abs(@m.x1.xm2p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xm2p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let margin_m5p = abs(@m.x1.xm5p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xm5p.msky130_fd_pr__pfet_01v8[vdsat])
   let margin_m14p = abs(@m.x1.xm14p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xm14p.msky130_fd_pr__pfet_01v8[vdsat])
   let margin_m7 = abs(@m.x1.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xm7.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin_m6b = abs(@m.x1.xm6b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xm6b.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin_m7b = abs(@m.x1.xm7b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xm7b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let margin_m10 = abs(@m.x1.xm10.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xm10.msky130_fd_pr__pfet_01v8[vdsat])
   let margin_m13a = abs(@m.x1.xm13a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xm13a.msky130_fd_pr__pfet_01v8[vdsat])
   let margin_m13b = abs(@m.x1.xm13b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xm13b.msky130_fd_pr__pfet_01v8[vdsat])
   let follower_min = min(min(min(follower_min, margin_m1p), margin_m2p), margin_m3p)
   let output_min = min(min(min(output_min, margin_m4p), margin_m5p), margin_m14p)
   let cm_amplifier_min = min(min(min(min(min(min(min(min(min(cm_amplifier_min, margin_m8), margin_m9a), margin_m9b), margin_m12a), margin_m12b), margin_m13a), margin_m13b), margin_m10), margin_m11)
-  let pbias_min = min(min(pbias_min, margin_m6), margin_m7)
+  let pbias_min = min(min(min(min(pbias_min, margin_m6), margin_m7), margin_m6b), margin_m7b)
   let m1p_min = min(m1p_min, margin_m1p)
   let m3p_min = min(m3p_min, margin_m3p)
 end

@@ -41,8 +41,8 @@ echo "noise_1mhz_nv = $&noise_1mhz_nv"
 let scale = 1e9 / sqrt(ac1.gain_sq)
 let noise_m1p_nv = onoise.m.x1.xm1p.msky130_fd_pr__nfet_01v8 * scale
 let noise_m1n_nv = onoise.m.x1.xm1n.msky130_fd_pr__nfet_01v8 * scale
-let noise_m2p_nv = onoise.m.x1.xm2p.msky130_fd_pr__pfet_01v8 * scale
-let noise_m2n_nv = onoise.m.x1.xm2n.msky130_fd_pr__pfet_01v8 * scale
+let noise_m2p_nv = onoise.m.x1.xm2p.msky130_fd_pr__pfet_01v8_lvt * scale
+let noise_m2n_nv = onoise.m.x1.xm2n.msky130_fd_pr__pfet_01v8_lvt * scale
 let noise_m3p_nv = onoise.m.x1.xm3p.msky130_fd_pr__nfet_01v8 * scale
 let noise_m3n_nv = onoise.m.x1.xm3n.msky130_fd_pr__nfet_01v8 * scale
 let noise_m4p_nv = onoise.m.x1.xm4p.msky130_fd_pr__nfet_01v8 * scale
@@ -53,6 +53,8 @@ let noise_m14p_nv = onoise.m.x1.xm14p.msky130_fd_pr__pfet_01v8 * scale
 let noise_m14n_nv = onoise.m.x1.xm14n.msky130_fd_pr__pfet_01v8 * scale
 let noise_m6_nv = onoise.m.x1.xm6.msky130_fd_pr__nfet_01v8 * scale
 let noise_m7_nv = onoise.m.x1.xm7.msky130_fd_pr__pfet_01v8 * scale
+let noise_m6b_nv = onoise.m.x1.xm6b.msky130_fd_pr__nfet_01v8 * scale
+let noise_m7b_nv = onoise.m.x1.xm7b.msky130_fd_pr__pfet_01v8_lvt * scale
 let noise_m8_nv = onoise.m.x1.xm8.msky130_fd_pr__nfet_01v8 * scale
 let noise_m9a_nv = onoise.m.x1.xm9a.msky130_fd_pr__nfet_01v8 * scale
 let noise_m9b_nv = onoise.m.x1.xm9b.msky130_fd_pr__nfet_01v8 * scale
@@ -76,6 +78,7 @@ let noise_r2n_nv = sqrt(onoise_r.x1.xr2n.rbody^2 + onoise_r.x1.xr2n.rhead^2) * s
 let noise_rbp_nv = sqrt(onoise_r.x1.xrbp.rbody^2 + onoise_r.x1.xrbp.rhead^2) * scale
 let noise_rbn_nv = sqrt(onoise_r.x1.xrbn.rbody^2 + onoise_r.x1.xrbn.rhead^2) * scale
 let noise_rs7_nv = sqrt(onoise_r.x1.xrs7.rbody^2 + onoise_r.x1.xrs7.rhead^2) * scale
+let noise_rs7b_nv = sqrt(onoise_r.x1.xrs7b.rbody^2 + onoise_r.x1.xrs7b.rhead^2) * scale
 let noise_rs13a_nv = sqrt(onoise_r.x1.xrs13a.rbody^2 + onoise_r.x1.xrs13a.rhead^2) * scale
 let noise_rs13b_nv = sqrt(onoise_r.x1.xrs13b.rbody^2 + onoise_r.x1.xrs13b.rhead^2) * scale
 echo "noise_m1p_nv = $&noise_m1p_nv"
@@ -92,6 +95,8 @@ echo "noise_m14p_nv = $&noise_m14p_nv"
 echo "noise_m14n_nv = $&noise_m14n_nv"
 echo "noise_m6_nv = $&noise_m6_nv"
 echo "noise_m7_nv = $&noise_m7_nv"
+echo "noise_m6b_nv = $&noise_m6b_nv"
+echo "noise_m7b_nv = $&noise_m7b_nv"
 echo "noise_m8_nv = $&noise_m8_nv"
 echo "noise_m9a_nv = $&noise_m9a_nv"
 echo "noise_m9b_nv = $&noise_m9b_nv"
@@ -115,12 +120,13 @@ echo "noise_r2n_nv = $&noise_r2n_nv"
 echo "noise_rbp_nv = $&noise_rbp_nv"
 echo "noise_rbn_nv = $&noise_rbn_nv"
 echo "noise_rs7_nv = $&noise_rs7_nv"
+echo "noise_rs7b_nv = $&noise_rs7b_nv"
 echo "noise_rs13a_nv = $&noise_rs13a_nv"
 echo "noise_rs13b_nv = $&noise_rs13b_nv"
 
 * FIVE LARGEST
-set parts = ( m1p m1n m2p m2n m3p m3n m4p m4n m5p m5n m14p m14n m6 m7 m8 m9a m9b m10 m11 m12a m12b m13a m13b r1 rs2p rs2n rs3p rs3n rs4p rs4n rs5p rs5n r2p r2n rbp rbn rs7 rs13a rs13b )
-let part_nv = vector(39)
+set parts = ( m1p m1n m2p m2n m3p m3n m4p m4n m5p m5n m14p m14n m6 m7 m8 m9a m9b m10 m11 m12a m12b m13a m13b r1 rs2p rs2n rs3p rs3n rs4p rs4n rs5p rs5n r2p r2n rbp rbn rs7 rs13a rs13b m6b m7b rs7b )
+let part_nv = vector(42)
 let part_nv[0] = noise_m1p_nv
 let part_nv[1] = noise_m1n_nv
 let part_nv[2] = noise_m2p_nv
@@ -160,6 +166,9 @@ let part_nv[35] = noise_rbn_nv
 let part_nv[36] = noise_rs7_nv
 let part_nv[37] = noise_rs13a_nv
 let part_nv[38] = noise_rs13b_nv
+let part_nv[39] = noise_m6b_nv
+let part_nv[40] = noise_m7b_nv
+let part_nv[41] = noise_rs7b_nv
 let rank = 1
 while rank <= 5
   let largest = maximum(part_nv)
