@@ -130,6 +130,7 @@ def write_copy(folder):
 # SPLIT OF LOAD CURRENT
 # M5 and M14 source the IF amplifier's outputs and M4 sinks them. A transconductor's loads feed its tails.
 NFET, PFET, SLICES = channel.NFET, channel.PFET, channel.SLICES
+IFA_SLICES = ["", "_s1", "_s2", "_s4", "_s8"]   # the output mirror's core and its trim slices
 
 SHARED_NODES = {
     "node1": {"ifa": "xdut.xifa", "l2_gm2a": "xdut.xladder.xl2.xgm2a"},
@@ -159,8 +160,9 @@ def split_lines(nodes=SHARED_NODES):
     for node, cells in nodes.items():
         for cell, path in cells.items():
             if cell == "ifa":
-                loads = [_current("%s.%s%s" % (path, device, side), PFET) for device in ("xm5", "xm14") for side in "pn"]
-                tails = [_current("%s.xm4%s" % (path, side), NFET) for side in "pn"]
+                loads = [_current("%s.%s%s%s" % (path, device, side, part), PFET)
+                         for device, parts in (("xm5", IFA_SLICES), ("xm14", [""])) for side in "pn" for part in parts]
+                tails = [_current("%s.xm4%s%s" % (path, side, part), NFET) for side in "pn" for part in IFA_SLICES]
             else:
                 loads = [_current("%s.xmload_%s_%s" % (path, part, side), PFET) for part in SLICES for side in "pn"]
                 tails = [_current("%s.xmtail_%s" % (path, part), NFET) for part in SLICES]

@@ -156,11 +156,11 @@ vloadn loadn hold dc 0 ac -0.5
 * IF AMPLIFIER
 vsensep_ifa ifap ifa_inp 0
 vsensen_ifa ifan ifa_inn 0
-xifa vdd 0 ifa_inp ifa_inn ifa_outp ifa_outn vcmi vcm vbn cm cm fbp fbp fbn fbn etalif_ifa
+xifa vdd 0 ifa_inp ifa_inn ifa_outp ifa_outn vcmi vcm vbn cm cm fbp fbp fbn fbn {enables} etalif_ifa
 voutp_ifa ifa_outp hold 0
 voutn_ifa ifa_outn hold 0
 hout_ifa out_ifa 0 poly(2) voutp_ifa voutn_ifa 0 0.5 -0.5
-xifa_loaded vdd 0 holdi holdi ifa_loadp ifa_loadn vcmi vcm vbn cmo cmo fbpo fbpo fbno fbno etalif_ifa
+xifa_loaded vdd 0 holdi holdi ifa_loadp ifa_loadn vcmi vcm vbn cmo cmo fbpo fbpo fbno fbno {enables} etalif_ifa
 vloadp_ifa ifa_loadp hold dc 0 ac 0.5
 vloadn_ifa ifa_loadn hold dc 0 ac -0.5
 

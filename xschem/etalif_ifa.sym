@@ -58,3 +58,27 @@ T {fbno} 125 116 0 1 0.15 0.15 {}
 B 5 -152.5 117.5 -147.5 122.5 {name=fbni dir=in}
 L 4 -150 120 -130 120 {}
 T {fbni} -125 116 0 0 0.15 0.15 {}
+B 5 -152.5 137.5 -147.5 142.5 {name=en0 dir=in}
+L 4 -150 140 -130 140 {}
+T {en0} -125 136 0 0 0.15 0.15 {}
+B 5 -152.5 147.5 -147.5 152.5 {name=en1 dir=in}
+L 4 -150 150 -130 150 {}
+T {en1} -125 146 0 0 0.15 0.15 {}
+B 5 -152.5 157.5 -147.5 162.5 {name=en2 dir=in}
+L 4 -150 160 -130 160 {}
+T {en2} -125 156 0 0 0.15 0.15 {}
+B 5 -152.5 167.5 -147.5 172.5 {name=en3 dir=in}
+L 4 -150 170 -130 170 {}
+T {en3} -125 166 0 0 0.15 0.15 {}
+B 5 147.5 137.5 152.5 142.5 {name=enb0 dir=in}
+L 4 130 140 150 140 {}
+T {enb0} 125 136 0 1 0.15 0.15 {}
+B 5 147.5 147.5 152.5 152.5 {name=enb1 dir=in}
+L 4 130 150 150 150 {}
+T {enb1} 125 146 0 1 0.15 0.15 {}
+B 5 147.5 157.5 152.5 162.5 {name=enb2 dir=in}
+L 4 130 160 150 160 {}
+T {enb2} 125 156 0 1 0.15 0.15 {}
+B 5 147.5 167.5 152.5 172.5 {name=enb3 dir=in}
+L 4 130 170 150 170 {}
+T {enb3} 125 166 0 1 0.15 0.15 {}

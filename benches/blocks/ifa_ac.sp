@@ -16,7 +16,7 @@ Rsn en inn 200
 Cloadp outp 0 0.3p
 Cloadn outn 0 0.3p
 
-X1 vdd 0 inp inn outp outn vcmi vcm vbn cm cm fbp fbp fbn fbn etalif_ifa
+X1 vdd 0 inp inn outp outn vcmi vcm vbn cm cm fbp fbp fbn fbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_ifa
 
 .control
 op
@@ -27,7 +27,7 @@ if reference_ua < 3.5 or reference_ua > 6.5
 end
 
 * the cell's own current, summed over every branch to vss, so the bias block's is left out
-let idle_ma = (@m.x1.xm1p.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm1n.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm4p.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm4n.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm6.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm6b.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm8.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm11.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm12a.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm12b.msky130_fd_pr__nfet_01v8[id]) * 1000
+let idle_ma = (@m.x1.xm1p.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm1n.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm4p.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm4n.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm4p_s1.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm4p_s2.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm4p_s4.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm4p_s8.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm4n_s1.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm4n_s2.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm4n_s4.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm4n_s8.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm6.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm6b.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm8.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm11.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm12a.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm12b.msky130_fd_pr__nfet_01v8[id]) * 1000
 let power_mw = idle_ma * v(vdd)
 let vout_cm_v = (v(outp) + v(outn)) / 2
 let vcmi_v = v(vcmi)

@@ -18,7 +18,7 @@ Rladder outp outn 11k
 Cgmp outp 0 0.5p
 Cgmn outn 0 0.5p
 
-X1 vdd 0 inp inn outp outn vcmi vcm vbn cm cm fbp fbp fbn fbn etalif_ifa
+X1 vdd 0 inp inn outp outn vcmi vcm vbn cm cm fbp fbp fbn fbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_ifa
 
 .control
 * the p half at both peaks covers the n half by symmetry

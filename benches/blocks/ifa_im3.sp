@@ -19,7 +19,7 @@ Rladder outp outn 10k
 Cgmp outp 0 0.5p
 Cgmn outn 0 0.5p
 
-X1 vdd 0 inp inn outp outn vcmi vcm vbn cm cm fbp fbp fbn fbn etalif_ifa
+X1 vdd 0 inp inn outp outn vcmi vcm vbn cm cm fbp fbp fbn fbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_ifa
 
 .save v(outp) v(outn) v(inp) v(inn) @m.x1.xm1p.msky130_fd_pr__nfet_01v8[id] @m.x1.xm3p.msky130_fd_pr__nfet_01v8[id]
 

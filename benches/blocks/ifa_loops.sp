@@ -17,7 +17,7 @@ Vemf ep en 0
 C1 outp outn 3.28p
 Cgmp outp 0 0.5p
 Cgmn outn 0 0.5p
-X1 vdd 0 inp inn outp outn vcmi vcm vbn cmo cmi fbpo fbpi fbno fbni etalif_ifa
+X1 vdd 0 inp inn outp outn vcmi vcm vbn cmo cmi fbpo fbpi fbno fbni en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_ifa
 .ends
 
 * BUFFER LOOP, VOLTAGE INJECTION

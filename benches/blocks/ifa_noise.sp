@@ -15,7 +15,7 @@ Rsn en inn 200 noisy=0
 Cloadp outp 0 0.3p
 Cloadn outn 0 0.3p
 
-X1 vdd 0 inp inn outp outn vcmi vcm vbn cm cm fbp fbp fbn fbn etalif_ifa
+X1 vdd 0 inp inn outp outn vcmi vcm vbn cm cm fbp fbp fbn fbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_ifa
 
 .control
 * KLU gives wrong .noise results here
