@@ -8,10 +8,11 @@ Design
 voltage followers. In each half the follower M1 carries a constant 115 uA from
 the degenerated PMOS source M2. M3 sinks the follower current plus whatever R1
 carries, where R1 floats between the two follower sources ``xp`` and ``xn``.
-M4 has 8 of M3's 10 fingers and a source resistor of the same drop, so it
-mirrors 0.8 of M3's current into the output and Gm = 0.8 A/R1 with A the
-follower gain. A positive ``v(inp) - v(inn)`` lowers the current in M3P, so
-``outp`` sources current into the load.
+M4 mirrors M3 into the output through a source resistor of the same drop. At
+trim code 7 it has 64 of M3's 80 unit fingers, so it mirrors 0.8 of M3's
+current and Gm = 0.8 A/R1 with A the follower gain. A positive
+``v(inp) - v(inn)`` lowers the current in M3P, so ``outp`` sources current
+into the load.
 
 The 0.8 mirror is there for noise. Every current source in the follower (M2,
 M3 and their resistors) reaches the output scaled by the mirror, and R1 is
@@ -19,7 +20,7 @@ M3 and their resistors) reaches the output scaled by the mirror, and R1 is
 together. The price is follower current: the output stage keeps its own
 current, and the follower carries 1.25 times more for the same peak ratio.
 We set the ratio of R1's peak current to the follower bias at 0.68 at tt
-(0.77 at ss) to stay within 0.85 mW.
+(0.78 at ss).
 
 R2 (10 kohm differential, two 5 kohm halves) sits across the outputs inside the
 cell. It is the ladder's source termination, so ``outp``/``outn`` is ladder
@@ -31,19 +32,52 @@ The gain is set for +10 dB from the source EMF to the ladder output, which
 needs Gm x Rt/2 = 3.16 with Rt = 10 kohm. Into R2 alone that is 16.0 dB. The
 body of M1 is at vss, so A is about 0.82 and R1 is 1.04 kohm.
 
-The output is biased by M5 (eight fingers of M7, 84 uA, with the matching
-degeneration), and M14 supplies the rest of M4's 92 uA (about 10 uA). Only
-M14 is moved by the common-mode loop. M2, M5 and the PMOS sources of the
-common-mode amplifier mirror the diode M7, which takes 10.5 uA from ``vbn``
-through M6. Every PMOS with a source resistor has its body on its own source.
-M3 and M4 keep their bodies at vss.
+The output is biased by M5 (8 x M7 at code 7, with the matching degeneration),
+and M14 supplies the rest of M4's current (about 11 uA). Only M14 is moved by
+the common-mode loop. M5 and the PMOS sources of the common-mode amplifier
+mirror the diode M7, which takes 10.5 uA from ``vbn`` through M6. Every PMOS
+with a source resistor has its body on its own source. M3 and M4 keep their
+bodies at vss.
 
-The common-mode amplifier is folded. The NMOS pair M9A/M9B compares ``ctap``
-with ``vcm`` and feeds the NMOS diodes M12A/M12B, which are topped by the
-PMOS sources M13A/M13B. M11 mirrors M12A into the PMOS diode M10, whose gate
-is ``cmo``. The parent ties ``cmo`` to ``cmi`` and closes the buffer loops by
-tying ``fbpo`` to ``fbpi`` and ``fbno`` to ``fbni``. The loop-break ports exist
-so that a testbench can open each loop.
+Follower source line
+~~~~~~~~~~~~~~~~~~~~
+
+M2 has a gate line of its own, ``pbias2``, so that RS2 can drop 0.36 V
+(3.1 kohm) where the ``pbias`` line allows 0.12 V. A larger drop lowers the
+drain noise of M2 and RS2 for the same current. The diode M7B with RS7B
+(73.5 kohm, 23.8 x RS2) takes 5 uA from ``vbn`` through M6B, a copy of the
+bias block's reference diode. M2 is 22.2 times as wide as M7B, which puts it
+at 22.9 times the diode current at tt. M2 runs at a lower V_SD than its diode
+and loses more to channel-length modulation at ss and 85 C, which the extra
+width partly covers. M2 and M7B are low-threshold devices (pfet_01v8_lvt). With
+regular devices ``pbias2`` sat at 0.14 V at ss and -40 C and M6B was at the
+edge of triode.
+
+Trim slices
+~~~~~~~~~~~
+
+The trim code moves the ladder's load termination but not R2, so a fixed
+mirror leaves the trimmed gain 1 to 2 dB apart between ss and ff. The output
+mirror therefore follows half of each trim step: M4 is a 57-unit core plus
+slices of 1, 2, 4 and 8 units, switched by ``en0`` to ``en3``, and is
+(57 + code)/64 of its code-7 size. A slice is switched at its gate only. A
+transmission gate ties its gate line to ``fbpi`` (``fbni``) while the slice is
+on, and an NMOS pulls the gate to vss while it is off, so no switch carries
+signal current. Each slice has its own source resistor of the core's drop.
+
+M3, the M4 core and the M4 slices are all built from one unit finger
+(0.75/4). A slice made of a single narrow device follows a different law from
+M3, and although the slices carry only 7/64 of M4's current at code 7 the
+mirror bends enough to take IM3 at ss from -55.8 to -51.5 dBc.
+
+M5 is sliced the same way, so that its DC current follows M4's and M14 keeps
+its share at every code. The M5 slices' gates take ``pbias`` through one
+transmission gate per bit, shared by both halves, and are pulled to vdd while
+off. M5 carries no signal on its gate, so its slices need only the right DC
+current. They are single narrow devices, each with a source resistor longer
+than the unit's to cancel the extra current of a narrow pfet, set at tt.
+M5, M7 and M13 are 1.5 times as wide as their currents need, for a low
+V_DSAT in M5 at the output crest.
 
 Ports
 -----
@@ -84,12 +118,19 @@ Ports
    * - fbpi, fbni
      - in
      - gates of M3 and M4 in each half
+   * - en0 to en3
+     - in
+     - slice enables from ``etalif_bias``, high turns on the 1, 2, 4 and 8-unit slices
+   * - enb0 to enb3
+     - in
+     - complements of en0 to en3
 
 Sizes
 -----
 
-The bias column is the operating point at tt with ``vbn`` and ``vcm`` from
-``etalif_bias`` and ``vcmi`` at 1.16 V.
+The bias column is the operating point at tt and code 7 with ``vbn``,
+``vcm`` and ``vcmi`` from ``etalif_bias``. A unit of M4 is 0.75/4 and a unit
+of M5 is 1.69/1.
 
 .. list-table::
    :header-rows: 1
@@ -99,57 +140,73 @@ The bias column is the operating point at tt with ``vbn`` and ``vcm`` from
      - bias at tt
      - note
    * - M1P, M1N
-     - 640/1, 64
+     - 960/1, 96
      - 115 uA
-     - weak inversion (gm 2.6 mS), area for 1/f noise
+     - weak inversion, area for 1/f noise, width for M3's margin at ff
    * - M2P, M2N
-     - 99/1, 11
+     - 99/1, 11, pfet_01v8_lvt
      - 115 uA
-     - with RS2 (1.09 kohm, 0.12 V)
+     - with RS2 (3.1 kohm, 0.36 V)
    * - M3P, M3N
-     - 60/4, 10
+     - 60/4, 80
      - 115 uA
-     - with RS3 (0.30 kohm, 35 mV), V_DSAT 0.22 V
+     - with RS3 (0.30 kohm, 35 mV), V_DSAT 0.24 V
    * - M4P, M4N
-     - 48/4, 8
-     - 94 uA
-     - 0.8 of M3, with RS4 (0.37 kohm, 35 mV)
+     - 42.75/4, 57
+     - 84 uA
+     - core of 57 units, with RS4 (0.42 kohm, 35 mV)
+   * - M4P_S1 to M4P_S8, M4N_S1 to M4N_S8
+     - 0.75/4 per unit, 1, 2, 4 and 8 units
+     - 10 uA in all at code 7
+     - each with a source resistor of 24 kohm per unit
    * - M5P, M5N
-     - 72/1, 8
-     - 83 uA
-     - with RS5 (1.5 kohm, 0.12 V)
+     - 96.19/1, 7
+     - 74 uA
+     - core of 57 units, with RS5 (1.7 kohm, 0.13 V)
+   * - M5P_S1 to M5P_S8, M5N_S1 to M5N_S8
+     - 1.69, 3.38, 6.75 and 13.5/1
+     - 9 uA in all at code 7
+     - source resistors 0.35 wide, 129, 56, 24 and 11 um long
    * - M14P, M14N
      - 10/2
      - 11 uA
      - common-mode output source
    * - M6, M7
-     - 8.4/4, 2 and 9/1
+     - 8.4/4, 2 and 13.5/1
      - 10.5 uA
      - pbias line, RS7 12 kohm
+   * - M6B, M7B
+     - 4/4 and 4.45/1 (pfet_01v8_lvt)
+     - 5.0 uA
+     - pbias2 line, RS7B 0.69 x 155 (73.5 kohm)
    * - M8, M9A, M9B
      - 8/4, 2 and 8/1, 2
      - 10 uA tail
      - common-mode pair
    * - M13A, M13B
-     - 9/1
+     - 13.5/1
      - 10.5 uA
      - copies of M7, RS13 12 kohm
    * - M12A, M12B
      - 1/1
-     - 5.6 uA
+     - 5.8 uA
      - folded loads
    * - M11, M10
      - 2/1, 2 and 10/2
      - 11 uA
      - into the cmo diode
+   * - slice switches
+     - 1/0.15
+     -
+     - a transmission gate and a pull device per slice gate line
    * - R1
      - 2.85 x 7.8
      - 1.04 kohm
      -
    * - RS3P, RS3N / RS4P, RS4N
-     - 3.56 x 2.06 / 2.85 x 2.06
-     - 0.30 / 0.37 kohm
-     - widths in the mirror's ratio
+     - 3.56 x 2.06 / 2.54 x 2.06
+     - 0.30 / 0.42 kohm
+     - widths in the ratio of M3 and the M4 core
    * - R2P, R2N
      - 1.41 x 20.5
      - 5.0 kohm each
@@ -159,9 +216,9 @@ The bias column is the operating point at tt with ``vbn`` and ``vcm`` from
      - 100 kohm each
      -
 
-The cell holds 23 MOSFETs (13 nfet_01v8, 10 pfet_01v8), 16 res_high_po
-resistors and 8 wire load estimates (10 to 20 fF) on the long gate, follower
-source and output lines.
+The cell holds 77 MOSFETs (42 nfet_01v8, 32 pfet_01v8, 3 pfet_01v8_lvt), 33
+res_high_po resistors and 9 wire load estimates (10 to 20 fF) on the long
+gate, follower source and output lines.
 
 Block results
 -------------
@@ -169,14 +226,10 @@ Block results
 All figures come from the schematic netlist with junction areas and the wire
 load estimates. Each deck in ``benches/blocks`` runs at a corner with
 ``python3 -m etalif.blocks benches/blocks/DECK.sp --corner C``. Every deck
-takes ``vbn`` and ``vcm`` from an instance of ``etalif_bias`` (code 7, test
-low, nothing else on its reference) and checks the reference current, which
-is 5.02, 4.08 and 6.36 uA at tt, ss and ff. The table below was run with
-``vcmi`` from an ideal 1.16 V source, before the bias block's ``vcmi`` was
-moved to 1.16 V. The decks now take ``vcmi`` from the bias block (1.164 V at
-tt), and a rerun of all five at tt gave the same figures within 3 mV of
-margin and 0.1 dB (noise 11.49 nV/rtHz, IM3 -57.8 dBc, M1 and M3 margins
-0.097 and 0.104 V). ss and ff were not rerun.
+takes ``vbn``, ``vcm``, ``vcmi`` and the slice enables from an instance of
+``etalif_bias`` (code 7, test low, nothing else on its reference) and checks
+the reference current, which is 5.02, 4.08 and 6.36 uA at tt, ss and ff. The
+table was run on the netlist of commit 04297ef.
 
 .. list-table::
    :header-rows: 1
@@ -190,93 +243,93 @@ margin and 0.1 dB (noise 11.49 nV/rtHz, IM3 -57.8 dBc, M1 and M3 margins
    * - gain into R2 at 1 MHz (dB)
      - 16.0
      - ifa_ac
-     - 15.99
      - 15.96
-     - 16.01
+     - 15.94
+     - 15.97
    * - -3 dB bandwidth (MHz)
      -
      - ifa_ac
-     - 33.3
-     - 35.0
-     - 33.3
+     - 30.7
+     - 26.6
+     - 32.6
    * - idle supply current of the cell (mA)
      -
      - ifa_ac
-     - 0.461
-     - 0.372
-     - 0.586
+     - 0.466
+     - 0.371
+     - 0.601
    * - supply power of the cell (mW)
      - at most 0.85 at tt
      - ifa_ac
-     - 0.831
-     - 0.633
-     - 1.113
+     - 0.839
+     - 0.631
+     - 1.142
    * - output common mode (V)
      - 1.20
      - ifa_ac
-     - 1.201
-     - 1.205
-     - 1.209
+     - 1.194
+     - 1.196
+     - 1.171
    * - input-referred noise at 1 MHz (nV/rtHz)
      - at most 9.5 at tt
      - ifa_noise
-     - 11.49
-     - 10.79
-     - 11.73
+     - 10.78
+     - 10.28
+     - 11.04
    * - buffer loop: DC gain (dB), unity gain (MHz), phase margin (deg)
      - PM at least 45
      - ifa_loops
-     - 32.7, 26.8, 76.8
-     - 34.4, 28.3, 75.0
-     - 30.9, 26.5, 78.0
+     - 30.4, 23.1, 75.9
+     - 31.4, 23.5, 74.9
+     - 29.2, 24.4, 76.7
    * - common-mode loop: DC gain (dB), unity gain (MHz), phase margin (deg)
      - PM at least 45
      - ifa_loops
-     - 25.9, 20.4, 59.2
-     - 25.8, 19.5, 60.8
-     - 25.2, 21.9, 58.4
+     - 25.7, 18.4, 69.9
+     - 25.9, 17.5, 71.1
+     - 25.0, 19.4, 71.2
    * - smallest V_DS - V_DSAT at the peaks, M1 (V)
      - at least 0.05
      - ifa_headroom
-     - 0.100
-     - 0.173
-     - 0.057
+     - 0.113
+     - 0.189
+     - 0.072
    * - smallest V_DS - V_DSAT at the peaks, M3 (V)
      - at least 0.05
      - ifa_headroom
-     - 0.101
-     - 0.133
-     - 0.055
+     - 0.091
+     - 0.108
+     - 0.056
    * - smallest V_DS - V_DSAT at the peaks, output stack (V)
      - at least 0.05
      - ifa_headroom
-     - 0.137
-     - 0.089
-     - 0.170
+     - 0.172
+     - 0.121
+     - 0.242
    * - smallest V_DS - V_DSAT at the peaks, common-mode amplifier (V)
      - at least 0.05
      - ifa_headroom
-     - 0.244
-     - 0.190
-     - 0.173
-   * - smallest V_DS - V_DSAT at the peaks, pbias line (V)
+     - 0.245
+     - 0.204
+     - 0.156
+   * - smallest V_DS - V_DSAT at the peaks, pbias and pbias2 lines (V)
      - at least 0.05
      - ifa_headroom
-     - 0.307
-     - 0.186
-     - 0.403
+     - 0.342
+     - 0.213
+     - 0.261
    * - IM3 at 1.9/2.1 MHz, 50 mV per tone (dBc)
-     - at most -50
+     - at most -55
      - ifa_im3
-     - -57.9
-     - -55.7
-     - -58.7
+     - -57.3
+     - -55.2
+     - -59.1
    * - peak R1 current over the follower bias at the IM3 test
      -
      - ifa_im3
      - 0.68
-     - 0.77
-     - 0.60
+     - 0.78
+     - 0.59
 
 The ac and noise decks drive the cell from 2 x 200 ohm and load each output
 with 0.3 pF. The power is the cell's own, summed over its branches, without
@@ -286,12 +339,16 @@ Middlebrook's double injection, which needs no assumption about the
 impedances at the break. The IM3 deck loads the outputs with 10 kohm
 differential, which is what the ladder presents in its passband, and takes the
 tones and products from a 10 us window that holds whole periods of all of
-them.
+them. IM3 has least room at ss, where R1's peak is the largest share of the
+follower bias.
 
 The headroom deck holds the input at its two-tone peak (0.1 V differential,
 both signs) and reads every device at each operating point. Its 11 kohm load
 makes the output peak 0.32 to 0.35 V differential, which covers node 1's
-0.288 V and the 12 % more at ff. The same deck at 1.7 V and 85 C gives:
+0.288 V and the 12 % more at ff. The same deck at 1.7 V gives the figures
+below, with those of the cell before the trim slices and the ``pbias2`` line
+(commit fd461b9) in brackets. The follower column is the smallest of M1, M2
+and M3.
 
 .. list-table::
    :header-rows: 1
@@ -299,31 +356,113 @@ makes the output peak 0.32 to 0.35 V differential, which covers node 1's
    * - run
      - M1 (V)
      - M3 (V)
+     - follower (V)
      - output stack (V)
    * - ``--corner ss --temp 85``
-     - 0.066
-     - 0.090
-     - 0.037
+     - 0.079 (0.072)
+     - 0.080 (0.084)
+     - 0.079
+     - 0.045 (0.041)
    * - ``--corner tt --vdd 1.7 --temp 85``
-     - 0.054
-     - 0.080
-     - 0.027
-   * - ``--corner ff --vdd 1.7``
-     - 0.051
-     - 0.060
-     - -0.000
-   * - ``--corner ff --vdd 1.7 --temp -40``
-     - 0.138
-     - 0.123
+     - 0.068 (0.059)
+     - 0.076 (0.075)
      - 0.068
+     - 0.051 (0.027)
+   * - ``--corner ff --vdd 1.7``
+     - 0.066 (0.054)
+     - 0.062 (0.056)
+     - 0.058
+     - 0.057 (0.007)
+   * - ``--corner ff --vdd 1.7 --temp -40``
+     - 0.164
+     - 0.102
+     - 0.102
+     - 0.138
 
-The output stack misses at 1.7 V and 85 C (see Headroom).
+The output stack still misses at ss and 85 C (see Headroom). At ff and 1.7 V
+the follower's smallest margin is M2's at the crest of ``fbpo``.
+
+Trim codes
+~~~~~~~~~~
+
+A sweep of the enables through the bias block (codes 0, 3, 7, 11 and 15, with
+the input at ``vcmi``) gives the ratio of M4's total current to M3's, over
+(57 + code)/64, as 0.8182 to 0.8187 at tt, 0.8226 to 0.8233 at ss and 0.8154
+to 0.8165 at ff. M14 carries 10.0 to 12.5 uA at tt, 7.6 to 9.2 uA at ss and
+14.2 to 18.1 uA at ff, and the output common mode moves from +8 to -21 mV
+(tt), +10 to -9 mV (ss) and -7 to -51 mV (ff) between codes 0 and 15. At the
+trimmed codes (7, 14 and 1) it is -6, -8 and -10 mV. The sweep is not a kept
+deck.
+
+Channel results
+---------------
+
+These come from ``signoff sim signoff/etalif.toml BENCH --corner C`` on the
+netlists of commit 04297ef, which is not a sign-off. The noise rows are the
+trim bench's noise run (``channel.noise``) with the code held at the trim code
+of 27 C (tt 7, ss 14, ff 1), on the schematic of every cell except the
+extracted L2 core. The 85 C rows run at 1.7 V (``_hl``) or 1.9 V (``_hh``)
+with the corner's passives. The figures in brackets are the same runs on the
+cell of commit fd461b9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - passband gain at 1 MHz (dB), function
+     - 9.57 (9.60)
+     -
+     -
+   * - supply power of the channel (mW), function
+     - 3.979 (3.972)
+     -
+     -
+   * - buffer loop phase margin (deg), stability
+     - 75.9
+     - 75.0
+     - 76.7
+   * - node 1 phase margin (deg), stability
+     - 118.6
+     - 116.5
+     - 121.3
+   * - IM3 (dBc), im3
+     -
+     -
+     - -40.9 (-39.4)
+   * - IM3 at -40 C (dBc), im3
+     -
+     -
+     - -43.5 (-41.7)
+   * - IM3 at 1.7 V and 85 C (dBc), im3
+     -
+     -
+     - -38.8 (-36.7)
+   * - noise at 27 C, own supply (nV/rtHz)
+     - 16.37 (16.82)
+     - 14.91 (15.83)
+     - 18.09 (17.36)
+   * - noise at 85 C and 1.7 V (nV/rtHz)
+     - 18.26 (18.69)
+     - 18.21 (19.89)
+     - 18.34 (17.51)
+   * - noise at 85 C and 1.9 V (nV/rtHz)
+     -
+     - 18.05 (19.79)
+     -
+
+The IF amplifier's share of the noise power is 43 % (tt), 50 % (ss) and 39 %
+(ff) at 27 C, and 43 % (tt), 47 % (ss, 1.7 and 1.9 V) and 38 % (ff) at 85 C.
+ss gains most because the slices raise its trimmed gain, and ff loses because
+they lower it, so the ladder's noise counts for more at the input. At ff the
+noise at 27 C now misses the 18 nV/rtHz limit.
 
 Noise
 -----
 
-The noise still misses its target. At tt and 1 MHz the input-referred
-contributors from the noise deck are:
+At tt and 1 MHz the input-referred contributors from the noise deck are:
 
 .. list-table::
    :header-rows: 1
@@ -333,76 +472,87 @@ contributors from the noise deck are:
    * - R1 (body and head)
      - 4.94
    * - M1P, M1N
-     - 3.73
+     - 3.46
    * - M4P, M4N
-     - 3.50
+     - 3.24
    * - M3P, M3N
-     - 3.00
+     - 2.92
    * - RS2P, RS2N
-     - 2.16
-   * - M2P, M2N
-     - 2.05
+     - 1.75
    * - RS5P, RS5N
-     - 1.43
+     - 1.44
    * - R2P, R2N
-     - 1.41
+     - 1.42
    * - M5P, M5N
-     - 1.34
+     - 1.22
    * - RS4P, RS4N
-     - 1.31
-   * - RS3P, RS3N
      - 1.15
+   * - RS3P, RS3N
+     - 1.07
+   * - M2P, M2N
+     - 1.00
    * - M14P, M14N
-     - 0.91
+     - 0.92
 
-The bias block adds nothing visible. An earlier sizing gave 12.79 nV/rtHz
-at tt both with a testbench reference and with the bias block, because
-``vbn`` and ``vcm`` reach both halves alike.
+The bias block adds nothing visible, because ``vbn`` and ``vcm`` reach both
+halves alike. The slices are not listed one by one. In the channel they add
+about 3 % of the cell's noise power at code 7.
 
 The drain noise of M2, M3 and their resistors reaches the output through the
 mirror, and that of M4, M5 and theirs directly. Referred to the input, each
 current source gives a noise power proportional to its current over the
-voltage it spends on its V_DSAT or its source resistor. R1 and the two
-followers alone give 7.1 nV/rtHz. The remaining gap to
-9.5 nV/rtHz is M3 and M4, whose degeneration is bounded by the follower's
-headroom at ff, and M2 and M5, whose drops are bounded by the pbias line at ss
-and the output crest at 1.7 V. The attempts and their limits are kept in the
-IF amplifier noise attempts.
+voltage it spends on its V_DSAT or its source resistor. The larger drop on
+RS2 took M2 and RS2 from 3.0 to 2.0 nV/rtHz each, and the wider M1 took 1/f
+noise off the followers. What remains is R1 and the followers, which only
+more current would lower, and M3 and M4, whose degeneration is bounded by the
+follower's headroom at ff (see Headroom).
 
 Headroom
 --------
 
 The follower stack is squeezed from both ends of the swing. At the input's
 crest ``xp`` rises while M3P's current, and with it ``fbpo``, falls, which
-pushes M1 towards triode. At the trough M3 carries 1.7 to 1.8 times its bias with
-its source resistor's drop added and ``xp`` at its lowest. The sum of the two
-margins does not depend on ``vcmi``. It falls by about 1.2 times the drop on
-RS3 and is smallest at ff, where the bias block also gives 27 % more current
-than at tt. ``vcmi`` only moves margin from M1 to M3: at 1.16 V the two share
-the ff margin (0.057 and 0.055 V), and at the bias block's earlier 1.10 V M3
-would fall below 50 mV at ff.
+pushes M1 towards triode. At the trough M3 carries 1.7 to 1.8 times its bias
+with its source resistor's drop added and ``xp`` at its lowest, and ``fbpo``
+is at its highest, which takes M2's margin. The sum of the M1 and M3 margins
+does not depend on ``vcmi`` and falls by about 1.2 times the drop on RS3.
+``vcmi`` only moves margin from M1 to M3. M1's width moves it the same way,
+because a wider M1 in weak inversion needs less V_GS and lifts ``xp``. M3's
+unit fingers cost it about 10 mV of V_DSAT at ff, which the 960 um of M1 give
+back. Each volt on RS2 comes out of M2's margin at ``fbpo``'s crest, which is
+0.06 V at ff and 1.7 V.
 
 The output PMOS loses its margin at the output's crest at 1.7 V. With the
 output at 1.37 V, M5 has 0.33 V for its source resistor, its V_DSAT and the
-50 mV margin, so its degeneration is limited to 0.12 V. It holds at ss
-(-40 C), but not at 85 C and 1.7 V, where the threshold is lower and the
-bias current higher. This was already so before the noise work.
+50 mV margin, so its degeneration is limited to 0.12 V. M5, M7 and M13 are
+1.5 times wider than before for a lower V_DSAT. The margin also moves with
+the output common mode, which shifts by about 10 mV per uA that M14 must
+carry away from its balance. M2 (on ``pbias2``) and M5 (on ``pbias``) do not
+track exactly over corners, so M14 carries 8.2 uA at ss and 85 C against
+10.0 uA before, and the output sits 26 mV higher than before there. RS5 is
+1.5 % longer than the law of M7 asks and M2 carries 1 % more than its ratio
+to M7B, both to recentre M14. ss at 85 C still has the smallest output margin
+(0.045 V).
 
 Design notes
 ------------
 
 - The body of M1 sits at vss, so M1 needs no isolated p-well. Tying it to its
-  source would raise the follower gain to about 0.96, but M1 would lose its
-  margin at the input crest at ff (see Design failures).
-- M3 and M4 carry source resistors of the same drop, with widths in the 0.8
-  ratio of the mirror, so the two follow one law and the mirror stays linear.
-  A resistor on M4 alone bends the output at the current peaks.
+  source would raise the follower gain to about 0.96, but M1 loses its margin
+  at the input crest (see Design failures).
+- M3 and M4 carry source resistors of the same drop, with widths in the ratio
+  of the mirror, so the two follow one law and the mirror stays linear. A
+  resistor on M4 alone bends the output at the current peaks. Every M4 slice
+  has its own resistor of the same drop, so the law holds at every code.
 - The threshold of pfet_01v8 is 1.03 V at tt and 1.15 V at ss at L = 1 um,
-  so the PMOS sources can spend little on degeneration. RS2, RS5, RS7 and
-  RS13 all drop about 0.12 V.
-- M5 is eight fingers of M7, so M14 sources the remaining 10 uA and the
-  common-mode loop can move the output both ways. M14 equals M10 at that
-  current.
+  so the PMOS sources on ``pbias`` can spend little on degeneration. RS5, RS7
+  and RS13 drop about 0.12 V. The low-threshold M2 and M7B let RS2 drop three
+  times as much.
+- M5 is 8 x M7 at code 7, so M14 sources the remaining 11 uA and the
+  common-mode loop can move the output both ways.
+- The slice switches are minimum size because the gate lines carry no DC
+  current. The M4 switches sit on ``fbpi`` inside the buffer loop, whose phase
+  margin stays within 1 degree of its value before the slices.
 
 Design failures
 ---------------
@@ -439,6 +589,44 @@ Common-mode offset
   balance to supply it. M14 is now 1.3 times M10, and the output common mode
   is within 10 mV of vcm at every corner.
 
-Not yet run: mismatch samples of the block alone and a transient start-up of
-the block from a supply ramp. Every kept deck now takes ``vcmi`` (1.16 V) and
-``vcm`` from ``etalif_bias``.
+Slices of single narrow devices
+  The first M4 slices were single devices of 0.75 to 6 um beside a core of
+  6 um fingers. A 1-unit M4 slice carried 17 % less than its share and a
+  1-unit M5 slice 28 % more. Slices widened (M4) or given longer resistors
+  (M5) at tt held the mirror ratio within 0.5 % over corners, but IM3 at ss
+  fell to -51.5 dBc, because the M4 slices follow another law than M3. M3,
+  M4 and the M4 slices are now built of one 0.75 um finger.
+
+Unit fingers in M5
+  M5 built of 1.125 um fingers like its slices had 16 mV more V_DSAT, and the
+  output stack at ss, 85 C and 1.7 V fell to -6 mV. M5 carries no signal on
+  its gate, so it went back to wide fingers with trimmed narrow slices, and
+  the ``pbias`` sources were made 1.5 times wider.
+
+Regular pfets on pbias2
+  With pfet_01v8 for M2 and M7B and 0.38 V on RS2, ``pbias2`` sat at 0.14 V at
+  ss and -40 C, M6B was 3 mV from triode, and M14 fell to 1.7 uA because M2
+  lost current. With 0.25 V on RS2 the regular devices fit, but M2 then
+  carried about 4 % less at ss and -40 C and IM3 at ss was -52.8 dBc.
+
+Body of M1 on its source, with a level shift
+  We tied M1's body to its source (isolated p-well), raised R1 to 1.2 kohm for
+  the gain, and put a level shift between ``fbpi`` and the gates of M3 and M4
+  (72 kohm bypassed by 3.2 or 7.2 pF of MIM, and a 1.25 uA sink from ``vbn``)
+  so that RS3 and RS4 could drop 80 mV. With RS2 back at 0.175 V every margin
+  at ff and 1.7 V held 50 mV, and the noise deck gave 10.25 nV/rtHz at tt
+  against 10.81 for the same cell without these changes. In the channel at
+  85 C the noise was 18.12 (tt, 1.7 V), 17.98 (ss, 1.7 V), 17.76 (ss, 1.9 V)
+  and 18.30 nV/rtHz (ff, 1.7 V). IM3 of the cell alone was -48.6 dBc at tt
+  with 3.2 pF, and -52.9 (tt) and -52.2 dBc (ff) with 7.2 pF. The body tie
+  alone gave -49.1 dBc at tt, and a 0.25 V shift with RS2 down to 0.05 V gave
+  -55.6 dBc. With its source following the input almost one to one, M1 leaves
+  saturation at the input crest long before its static margin runs out.
+  Without the body tie a level shift buys no degeneration, because M3's
+  margin is set by ``xp``. Neither is kept. These runs used netlist variants
+  that are not in the repository.
+
+Not yet run: mismatch samples of the block alone, a transient start-up of the
+block from a supply ramp, and, in the channel, the trim, testmode and model
+benches, the function bench at ss and ff, the stability bench at 1.7 V and
+85 C, and the im3 bench at tt and ss.
