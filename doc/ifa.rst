@@ -402,8 +402,9 @@ netlists of commit 04297ef, which is not a sign-off. The noise rows are the
 trim bench's noise run (``channel.noise``) with the code held at the trim code
 of 27 C (tt 7, ss 14, ff 1), on the schematic of every cell except the
 extracted L2 core. The 85 C rows run at 1.7 V (``_hl``) or 1.9 V (``_hh``)
-with the corner's passives. The figures in brackets are the same runs on the
-cell of commit fd461b9.
+with the corner's passives. The figures in brackets belong to the cell of
+commit fd461b9. The noise ones come from the same runs, the others from the
+sign-off run recorded in the README, whose netlists are the same.
 
 .. list-table::
    :header-rows: 1
@@ -429,17 +430,25 @@ cell of commit fd461b9.
      - 116.5
      - 121.3
    * - IM3 (dBc), im3
-     -
-     -
+     - -42.9 (-43.0)
+     - -44.1 (-45.0)
      - -40.9 (-39.4)
    * - IM3 at -40 C (dBc), im3
-     -
+     - -42.8 (-43.1)
      -
      - -43.5 (-41.7)
    * - IM3 at 1.7 V and 85 C (dBc), im3
-     -
-     -
+     - -40.3
+     - -42.9 (-44.8)
      - -38.8 (-36.7)
+   * - model against transistors, -3 dB edge (%), model
+     - 1.26 (1.24)
+     -
+     -
+   * - peak SFDR in 2 MHz on the model (dB), model
+     - 58.1 (58.0)
+     -
+     -
    * - noise at 27 C, own supply (nV/rtHz)
      - 16.37 (16.82)
      - 14.91 (15.83)
@@ -627,6 +636,6 @@ Body of M1 on its source, with a level shift
   that are not in the repository.
 
 Not yet run: mismatch samples of the block alone, a transient start-up of the
-block from a supply ramp, and, in the channel, the trim, testmode and model
-benches, the function bench at ss and ff, the stability bench at 1.7 V and
-85 C, and the im3 bench at tt and ss.
+block from a supply ramp, and, in the channel, the trim and testmode benches,
+the model bench at ss and ff, the function bench at ss and ff and the
+stability bench at 1.7 V and 85 C.
