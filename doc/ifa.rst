@@ -397,12 +397,12 @@ deck.
 Channel results
 ---------------
 
-These come from ``signoff sim signoff/etalif.toml BENCH --corner C`` on the
-netlists of commit 04297ef, which is not a sign-off. The noise rows are the
-trim bench's noise run (``channel.noise``) with the code held at the trim code
-of 27 C (tt 7, ss 14, ff 1), on the schematic of every cell except the
-extracted L2 core. The 85 C rows run at 1.7 V (``_hl``) or 1.9 V (``_hh``)
-with the corner's passives. The figures in brackets belong to the cell of
+The function, stability, im3 and model rows come from ``signoff sim
+signoff/etalif.toml BENCH --corner C`` on the netlists of commit 04297ef,
+which is not a sign-off. The noise rows call the trim bench's noise run
+(``channel.noise``) directly, with the code held at the trim code of 27 C
+(tt 7, ss 14, ff 1), on the schematic of every cell except the extracted L2
+core. The 85 C rows run at 1.7 V or 1.9 V with the corner's passives. The figures in brackets belong to the cell of
 commit fd461b9. The noise ones come from the same runs, the others from the
 sign-off run recorded in the README, whose netlists are the same.
 
