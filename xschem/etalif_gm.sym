@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname wtail=@wtail lres=@lres"
-template="name=x1 wtail=8.034 lres=20.48"
+format="@name @pinlist @symname wtail=@wtail lres=@lres lload=@lload"
+template="name=x1 wtail=8.034 lres=20.48 lload=192"
 }
 V {}
 S {}
@@ -13,7 +13,7 @@ L 4 -130 -240 -130 240 {}
 L 4 130 -240 130 240 {}
 T {@symname} -60 -270 0 0 0.3 0.3 {}
 T {@name} 140 -270 0 0 0.2 0.2 {}
-T {wtail=@wtail lres=@lres} -120 245 0 0 0.15 0.15 {}
+T {wtail=@wtail lres=@lres lload=@lload} -120 245 0 0 0.15 0.15 {}
 B 5 -152.5 -222.5 -147.5 -217.5 {name=vdd dir=inout}
 L 4 -150 -220 -130 -220 {}
 T {vdd} -125 -224 0 0 0.15 0.15 {}
