@@ -2,7 +2,7 @@ ETALIF transconductor common-mode loop on a shared ladder node
 .include corner.spice
 .include build/netlist/etalif_bias.spice
 .include build/netlist/etalif_gm.spice
-.param vid=0
+.param vid=0 lload=370
 
 * BIAS AT CODE 7
 vdd vdd 0 {vdd}
@@ -14,12 +14,13 @@ vtest test 0 0
 xbias vdd 0 trim0 trim1 trim2 trim3 test vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_bias
 
 * NODE WITH TWO CELLS AND THE LADDER CAPACITOR
-* The second cell is wired as the termination, inputs crossed onto the node.
+* The second cell is wired as the termination, inputs crossed onto the node. Both take the longest
+* load length of the ladder (node 1), which leaves the loop the least gain.
 * vid holds the node at a differential peak, so the loop gain is read where the sense is steered hardest.
 vinp inp vcm {vid/2}
 vinn inn vcm {-vid/2}
-xunder vdd 0 inp inn outp outn vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 cmo lg etalif_gm
-xother vdd 0 outn outp outp outn vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 cmo lg etalif_gm
+xunder vdd 0 inp inn outp outn vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 cmo lg etalif_gm lload={lload}
+xother vdd 0 outn outp outp outn vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 cmo lg etalif_gm lload={lload}
 cladder outp outn 3.3p
 cnodep outp 0 0.3p
 cnoden outn 0 0.3p

@@ -2,7 +2,7 @@ ETALIF transconductor two-tone intermodulation, tail ratio and headroom at the p
 .include corner.spice
 .include build/netlist/etalif_bias.spice
 .include build/netlist/etalif_gm.spice
-.param tone=0.1565
+.param tone=0.1565 lload=340
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear
 
 * BIAS AT CODE 7
@@ -23,9 +23,10 @@ vinn_low inn inn_high sin(0 {-tone/2} 1.9meg)
 vinn_high inn_high vcm sin(0 {-tone/2} 2.1meg)
 
 * CELL AT CODE 7 AND ITS LOAD
-* The second cell shares the output node and its common-mode loop, as on a ladder node.
-xc vddc 0 inp inn outp outn vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 lgc lgc etalif_gm
-xo vdd 0 vcm vcm outp outn vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 lgo lgo etalif_gm
+* The second cell shares the output node and its common-mode loop, as on a ladder node. Both take
+* the termination's load length.
+xc vddc 0 inp inn outp outn vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 lgc lgc etalif_gm lload={lload}
+xo vdd 0 vcm vcm outp outn vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 lgo lgo etalif_gm lload={lload}
 rload outp outn 10k
 cloadp outp 0 0.3p
 cloadn outn 0 0.3p
@@ -94,6 +95,8 @@ echo "output_tone_mv = $&output_tone_mv"
 
 * HEADROOM AT THE X4 PEAKS
 * 0.202 V per tone is the X4 two-tone peak of 0.404 V, and 0.226 V adds the fast corner's 12 %.
+* The loads take the length of the cells that drive X4.
+alterparam lload = 224
 foreach level 0.202 0.226
   alterparam tone = $level
   reset

@@ -2,6 +2,7 @@ ETALIF transconductor output noise and excess-noise factor at 1 MHz
 .include corner.spice
 .include build/netlist/etalif_bias.spice
 .include build/netlist/etalif_gm.spice
+.param lload=340
 
 * BIAS AT CODE 7
 vdd vdd 0 {vdd}
@@ -21,7 +22,8 @@ einn inn vcm vi 0 -0.5
 * OUTPUTS INTO A DIFFERENTIAL SHORT
 * The node mid floats, so the cell's own common-mode loop holds it at vcm.
 * hout reads half the difference of the output currents, which is the current in a short between outp and outn.
-xc vddc 0 inp inn outp outn vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 lg lg etalif_gm
+* The cell is the load termination, with its own load length.
+xc vddc 0 inp inn outp outn vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 lg lg etalif_gm lload={lload}
 vshortp outp mid 0
 vshortn outn mid 0
 cmid mid 0 1p
@@ -108,6 +110,18 @@ echo "eps_degeneration = $&eps_degeneration"
 echo "eps_amplifier = $&eps_amplifier"
 echo "eps_bias_and_switches = $&eps_rest"
 echo "power_uw = $&op1.power_uw"
+
+* EPS AT EVERY LOAD LENGTH OF THE LADDER
+foreach length 192 224 243 258 306 340 370
+  alterparam lload = $length
+  reset
+  ac lin 1 1meg 1meg
+  let gm_length = abs(v(hout))
+  set ac_run = $curplot
+  noise v(hout) vin lin 1 1meg 1meg 1
+  let eps_length = onoise_spectrum^2/(noise1.kt4*{$ac_run}.gm_length)
+  echo "eps_lload_{$length} = $&eps_length"
+end
 .endc
 
 .end
