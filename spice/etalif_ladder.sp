@@ -17,14 +17,17 @@ xl2 vdd vss n1p n1n n3p n3n vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3
 
 * L4 GYRATOR
 * gm1 119.4 uS with tails of 104.4 uA (node 3) and 86.0 uA (node 5), gm2 83.8 uS with 77.9 uA
+* Every cell's load length is set by the crest of the node it drives (gm_headroom). gm2b keeps room
+* for the test-mode oscillation, because it drives node 5 alone while the termination is off.
 xl4 vdd vss n3p n3n n5p n5n vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_gyrator
 + wtaila=11.78 lresa=17.4 wtailb=9.574 lresb=16.84 wtailx=8.87 lresx=25.83 cxside=42.00
++ lload1=224 lload2a=243 lload2b=306
 
 * LOAD TERMINATION
 * Output crossed onto its own input, so the cell is a conductance of 1/Rt (100.0 uS, tail 72.0 uA).
 * Its bias line goes to vss in test mode, which turns off tails, loads and common-mode amplifier.
 xterm vdd vss n5p n5n n5n n5p vcm vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 lgt lgt etalif_gm
-+ wtail=8.034 lres=20.48
++ wtail=8.034 lres=20.48 lload=340
 
 * wire load estimates of node 5, with 60 fF a side for the termination's input and output and
 * 30 fF on its load-gate line
