@@ -1,8 +1,10 @@
 namespace eval gm {
+    # wtail, lres and the load length of each transconductor
     variable variants {
-        n1 {7.103 21.09}
-        n3 {9.501 22.05}
-        x2 {10.05 20.2}
+        n1 {7.103 21.09 258}
+        n3 {9.501 22.05 258}
+        x2n1 {10.05 20.2 370}
+        x2n3 {10.05 20.2 243}
     }
 
     # ROUTING GRID
@@ -214,7 +216,7 @@ proc gm::chain_width {count pitch} {
 # 5 tail, 6 enable switches.  The resistors of the 1- and 2-unit slices sit
 # in the core's column, where the core leaves rows 1 and 4 nearly empty.
 
-proc gm::slice {n x0 wtail lres} {
+proc gm::slice {n x0 wtail lres lload} {
     variable load_segments
     variable degeneration_segments
     variable enable_index
@@ -233,7 +235,7 @@ proc gm::slice {n x0 wtail lres} {
 
     # load resistors
     set count [dict get $load_segments $n]
-    set length [expr {$n == 25 ? 7.68 : 192.0 / $n}]
+    set length [expr {double($lload) / $n}]
     set pitch [expr {$wres + 1.3}]
     set x [expr {$banked ? [dict get $bank 1] : $x0}]
     foreach side {p n} {
@@ -382,11 +384,12 @@ proc gm::device_row {type x row specs} {
     return $devices
 }
 
-proc gm::amplifier {x0} {
+proc gm::amplifier {x0 lload} {
     set right $x0
 
-    # replica resistor
-    set right [expr {max($right, [chain 1 80 5 [expr {$x0 + 1.0}] 2.2 1 replica vdd] + 1.0)}]
+    # replica resistor, as long as the schematic's for this load length
+    set length [expr {16.5 + 0.3307 * $lload}]
+    set right [expr {max($right, [chain 1 $length 5 [expr {$x0 + 1.0}] 2.2 1 replica vdd] + 1.0)}]
 
     # p-channel row, vdd well
     set devices [device_row pfet [expr {$x0 + 2.5}] 2 {
@@ -827,7 +830,7 @@ proc gm::build {variant} {
     variable extents
     variable rows
     array unset extents
-    lassign [dict get $variants $variant] wtail lres
+    lassign [dict get $variants $variant] wtail lres lload
 
     # slices, each behind its own metal3 lanes
     set x 2.0
@@ -841,7 +844,7 @@ proc gm::build {variant} {
             lappend lanes [list $net [expr {$x + 0.6 + $i * $lane_pitch}]]
             incr i
         }
-        set right [slice $n [expr {$x + 8.5}] $wtail $lres]
+        set right [slice $n [expr {$x + 8.5}] $wtail $lres $lload]
         puts [format "COLUMN %-5s x %7.2f .. %7.2f" $suffix $x $right]
         set x [expr {$right + 2.0}]
     }
@@ -855,7 +858,7 @@ proc gm::build {variant} {
     foreach net {tail_fold error fold tail_off cmo sense_p sense_n reference_p reference_n} {
         lappend lanes [list $net auto all]
     }
-    set right [amplifier [expr {$x + 0.6 + $i * $lane_pitch + 1.0}]]
+    set right [amplifier [expr {$x + 0.6 + $i * $lane_pitch + 1.0}] $lload]
     puts [format "COLUMN %-5s x %7.2f .. %7.2f" amp $x $right]
 
     # row 1 n-well on vdd, tapped where the vdd leads cross it
@@ -1203,8 +1206,8 @@ namespace eval gyr {
     variable ports {vdd vss inp inn outp outn vcm vbn cmo lg en0 en1 en2 en3 enb0 enb1 enb2 enb3}
     variable cells {
         xgm1a n1 {inp n1p inn n1n outp xp outn xn cmo cmo1a lg lg1a}
-        xgm2a x2 {inp xn inn xp outp n1p outn n1n cmo cmo2a lg lg2a}
-        xgm2b x2 {inp xp inn xn outp n3p outn n3n cmo cmo2b lg lg2b}
+        xgm2a x2n1 {inp xn inn xp outp n1p outn n1n cmo cmo2a lg lg2a}
+        xgm2b x2n3 {inp xp inn xn outp n3p outn n3n cmo cmo2b lg lg2b}
         xgm1b n3 {inp n3n inn n3p outp xp outn xn cmo cmo1b lg lg1b}
     }
     variable arrays {etalif_c1 n1p n1n top etalif_cx xp xn middle etalif_c3 n3p n3n bottom}
@@ -1332,7 +1335,7 @@ proc gyr::build {} {
     variable straps {}
 
     # transconductors and their stubs
-    foreach variant {n1 n3 x2} {
+    foreach variant {n1 n3 x2n1 x2n3} {
         gm::build $variant
         set stubs($variant) [stubs $variant]
         select top cell
@@ -1406,7 +1409,7 @@ proc gyr::build {} {
         switch $where {
             top {set oy [expr {-$x2 - 3.5}]}
             bottom {set oy [expr {$bottom - $x1}]}
-            middle {set oy [expr {$origin(xgm2b) + [lindex $bbox(x2) 3] + $cell_gap / 2.0 - ($x1 + $x2) / 2.0}]}
+            middle {set oy [expr {$origin(xgm2b) + [lindex $bbox(x2n3) 3] + $cell_gap / 2.0 - ($x1 + $x2) / 2.0}]}
         }
         set oy [gm::grid $oy]
         box values 0 0 0 0
