@@ -26,12 +26,12 @@ OUTPUT_LOAD = prototype.LOAD_PF * 1e-12
 LADDER = [
     ("l2_node1", ("n1p", "n1n"), ("x2p", "x2n")),
     ("l2_node3", ("n3n", "n3p"), ("x2p", "x2n")),
-    ("l2_x2", ("x2n", "x2p"), ("n1p", "n1n")),
-    ("l2_x2", ("x2p", "x2n"), ("n3p", "n3n")),
+    ("l2_x2_node1", ("x2n", "x2p"), ("n1p", "n1n")),
+    ("l2_x2_node3", ("x2p", "x2n"), ("n3p", "n3n")),
     ("l4_node3", ("n3p", "n3n"), ("x4p", "x4n")),
     ("l4_node5", ("n5n", "n5p"), ("x4p", "x4n")),
-    ("l4_x4", ("x4n", "x4p"), ("n3p", "n3n")),
-    ("l4_x4", ("x4p", "x4n"), ("n5p", "n5n")),
+    ("l4_x4_node3", ("x4n", "x4p"), ("n3p", "n3n")),
+    ("l4_x4_node5", ("x4p", "x4n"), ("n5p", "n5n")),
     ("termination", ("n5p", "n5n"), ("n5n", "n5p")),
 ]
 PARAMETERS = ("gm", "g3", "gout", "cin", "cout", "eps")
@@ -43,7 +43,7 @@ class ModelError(measure.MeasureError):
 
 # DESIGN SIZES
 def design_sizes(path=SIZES_DECK):
-    """wtail and lres of each size group, as the cells were sized against the prototype's Gm targets.
+    """wtail, lres and lload of each size group, as the cells were sized against the prototype's Gm targets.
 
     They are read from the sizing deck and not from the product netlists, so a netlist that has
     left the design shows up as a difference between the model and the transistors.
@@ -54,9 +54,10 @@ def design_sizes(path=SIZES_DECK):
         raise ModelError("cannot read the sizing deck: %s" % error) from None
     sizes = {}
     for line in text.splitlines():
-        match = re.match(r"^x(\w+)\s.*\bgm_held\b.*\bwtail=([0-9.]+)\s+lres=([0-9.]+)\s*$", line, re.I)
+        match = re.match(r"^x(\w+)\s.*\bgm_held\b.*\bwtail=([0-9.]+)\s+lres=([0-9.]+)\s+lload=([0-9.]+)\s*$",
+                         line, re.I)
         if match:
-            sizes[match.group(1).lower()] = (float(match.group(2)), float(match.group(3)))
+            sizes[match.group(1).lower()] = tuple(float(match.group(index)) for index in (2, 3, 4))
     groups = {group for group, _, _ in LADDER}
     if set(sizes) != groups:
         raise ModelError("the sizing deck holds groups %s, expected %s" % (sorted(sizes), sorted(groups)))
@@ -141,14 +142,14 @@ einn inn hold vd 0 -0.5
 eifap ifap holdi vd 0 0.5
 eifan ifan holdi vd 0 -0.5
 
-.subckt gm_fit vdd hold inp inn vcm vbn {enables} wtail=8.034 lres=20.48
+.subckt gm_fit vdd hold inp inn vcm vbn {enables} wtail=8.034 lres=20.48 lload=192
 vsensep inp cinp 0
 vsensen inn cinn 0
-xdriven vdd 0 cinp cinn outp outn vcm vbn {enables} lg lg etalif_gm wtail={{wtail}} lres={{lres}}
+xdriven vdd 0 cinp cinn outp outn vcm vbn {enables} lg lg etalif_gm wtail={{wtail}} lres={{lres}} lload={{lload}}
 voutp outp hold 0
 voutn outn hold 0
 hout out 0 poly(2) voutp voutn 0 0.5 -0.5
-xloaded vdd 0 hold hold loadp loadn vcm vbn {enables} lgo lgo etalif_gm wtail={{wtail}} lres={{lres}}
+xloaded vdd 0 hold hold loadp loadn vcm vbn {enables} lgo lgo etalif_gm wtail={{wtail}} lres={{lres}} lload={{lload}}
 vloadp loadp hold dc 0 ac 0.5
 vloadn loadn hold dc 0 ac -0.5
 .ends
@@ -171,8 +172,8 @@ vtestp testp hold dc 0 ac 0.5
 vtestn testn hold dc 0 ac -0.5
 """]
     for group in groups:
-        wtail, lres = sizes[group]
-        lines.append(f"x{group} vdd hold inp inn vcm vbn {enables} gm_fit wtail={wtail} lres={lres}")
+        wtail, lres, lload = sizes[group]
+        lines.append(f"x{group} vdd hold inp inn vcm vbn {enables} gm_fit wtail={wtail} lres={lres} lload={lload}")
 
     cells = [(group, f"v.x{group}.voutp", f"v.x{group}.voutn", f"v.x{group}.vsensep", f"v.x{group}.vloadp",
               f"x{group}.out") for group in groups]

@@ -14,12 +14,25 @@ CELLS_DECK = ROOT / "benches" / "blocks" / "gm_cells.sp"
 CELLS = [
     ("L2 gm1 on node 1", "core", "xgm1a", "", "l2_node1"),
     ("L2 gm1 on node 3", "core", "xgm1b", "", "l2_node3"),
-    ("L2 gm2 on X2 (to node 1)", "core", "xgm2a", "", "l2_x2"),
-    ("L2 gm2 on X2 (to node 3)", "core", "xgm2b", "", "l2_x2"),
+    ("L2 gm2 on X2 (to node 1)", "core", "xgm2a", "", "l2_x2_node1"),
+    ("L2 gm2 on X2 (to node 3)", "core", "xgm2b", "", "l2_x2_node3"),
     ("L4 gm1 on node 3", "ladder", "xl4", "a", "l4_node3"),
     ("L4 gm1 on node 5", "ladder", "xl4", "b", "l4_node5"),
-    ("L4 gm2 on X4 (to node 3)", "ladder", "xl4", "x", "l4_x4"),
+    ("L4 gm2 on X4 (to node 3)", "ladder", "xl4", "x", "l4_x4_node3"),
     ("load termination on node 5", "ladder", "xterm", "", "termination"),
+]
+
+# netlist, instance and load-length parameter of every ladder cell, block-deck instance
+LOAD_LENGTHS = [
+    ("core", "xgm1a", "lload", "l2_node1"),
+    ("core", "xgm1b", "lload", "l2_node3"),
+    ("core", "xgm2a", "lload", "l2_x2_node1"),
+    ("core", "xgm2b", "lload", "l2_x2_node3"),
+    ("ladder", "xl4", "lload1", "l4_node3"),
+    ("ladder", "xl4", "lload1", "l4_node5"),
+    ("ladder", "xl4", "lload2a", "l4_x4_node3"),
+    ("ladder", "xl4", "lload2b", "l4_x4_node5"),
+    ("ladder", "xterm", "lload", "termination"),
 ]
 
 
@@ -78,6 +91,12 @@ def test_block_deck_sizes_the_ladder_cells(netlists):
         parameters = deck["x" + deck_name]
         expected = (parameters["wtail"], parameters["lres"])
         assert sizes(netlists, where, instance, suffix) == pytest.approx(expected), deck_name
+
+
+def test_block_deck_holds_every_load_length(netlists):
+    deck = instances(CELLS_DECK)
+    for where, instance, parameter, deck_name in LOAD_LENGTHS:
+        assert netlists[where][instance][parameter] == deck["x" + deck_name]["lload"], deck_name
 
 
 def test_cells_meet_the_prototype_at_typical(design):

@@ -47,7 +47,7 @@ def test_fit_of_a_short_or_garbled_sweep_fails():
 def test_every_ladder_group_has_a_design_size():
     sizes = model.design_sizes()
     assert set(sizes) == {group for group, _, _ in model.LADDER}
-    assert sizes["termination"] == (8.034, 20.48)
+    assert sizes["termination"] == (8.034, 20.48, 340)
 
 
 def test_model_channel_holds_nine_cells_and_the_drawn_arrays():
