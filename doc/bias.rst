@@ -471,8 +471,8 @@ and ss, and at ff it comes up 43 us after the supply reaches 90 %.
      - 92.1
 
 The bandgap raises the bias block's power at tt by 8.5 uW, from 60.2 uW.
-The channel draws 3.971 mW at tt (``signoff sim signoff/etalif.toml function
---corner tt``), against 4 mW.
+The channel draws 3.979 mW at tt (``function`` bench of the ``.ci/run`` of
+commit 7848e3a), against 4 mW.
 
 Enables and test mode
 ~~~~~~~~~~~~~~~~~~~~~

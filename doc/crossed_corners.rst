@@ -607,6 +607,106 @@ and 1.7 V, against 92, 84 and 75 mV at tt, ss and ff at their own codes
 1.32 V the tails at E had some 0.1 V more. We did not rerun that bench on
 the earlier bias block, so there is no figure to compare.
 
+Trimmed output mirror and load lengths
+--------------------------------------
+
+The IF amplifier's output mirror now follows half of each trim step, and
+every ladder cell's load resistor takes the length that the node it drives
+allows (IF amplifier and transconductor notes). We reran the crossed channel
+benches with ``signoff sim benches/crossed.toml BENCH --corner CORNER -j 2``,
+with the trim bench's five mismatch samples and the rows' own ``at``
+conditions, and the headroom decks at B, C, E and F, on commit 7848e3a.
+
+.. list-table:: Channel with the trimmed mirror and the load lengths
+   :header-rows: 1
+
+   * - figure
+     - E (ss_rclow)
+     - F (ff_rchigh)
+   * - trim code, count
+     - 0, 145
+     - 15, 87
+   * - edge at code 7, untrimmed (MHz)
+     - 4.03
+     - 2.22
+   * - edge after trim (MHz)
+     - 3.08
+     - 2.85
+   * - edge, 5 mismatch samples (MHz)
+     - 3.07 to 3.09
+     - 2.84 to 2.86
+   * - edge at 85 C and 1.7 V (MHz)
+     - 2.86
+     - 2.83
+   * - attenuation at 8 MHz (dB)
+     - 39.1
+     - 43.4
+   * - noise at 1 MHz (nV/rtHz)
+     - 14.18
+     - 17.64
+   * - noise at 85 C, 1.7 V / 1.9 V (nV/rtHz)
+     - **18.11** / 17.63
+     - 17.74 / 17.64
+   * - IM3 at the corner (dBc)
+     - -43.3
+     - -41.3
+   * - IM3 at -40 C (dBc)
+     - -43.3
+     - **-9.5**
+   * - IM3 at 85 C and 1.7 V (dBc)
+     - **-37.8**
+     - **-39.0**
+
+The noise at F meets the limit now, and at E it misses by 0.11 nV/rtHz at
+85 C and 1.7 V. E runs at code 0, where the mirror is at its smallest
+(57 of 64 units), so the trimmed gain is lowest there and the ladder's noise
+counts for the most at the input. IM3 at E and 85 C improves by 1.3 dB, and
+at F and 85 C it falls by 1.5 dB, where code 15 gives the largest gain. IM3 at
+F and -40 C is as broken as before, and its cause is still not found.
+
+.. list-table:: Headroom with the trimmed mirror and the load lengths
+   :header-rows: 1
+
+   * - figure (deck)
+     - target
+     - B
+     - C
+     - E
+     - F
+   * - IF amplifier M1 margin, V (ifa_headroom)
+     - at least 0.050
+     - 0.079
+     - 0.066
+     - 0.240
+     - 0.014, miss
+   * - IF amplifier M3 margin, V (ifa_headroom)
+     - at least 0.050
+     - 0.080
+     - 0.062
+     - 0.053
+     - 0.132
+   * - IF amplifier output stack margin, V (ifa_headroom)
+     - at least 0.050
+     - 0.045, miss
+     - 0.057
+     - 0.080
+     - 0.305
+   * - transconductor tail margin at the peaks / plus 12 %, mV (gm_headroom)
+     - at least 50
+     - 60 / 56
+     - 56 / 50
+     - 58 / 56
+     - 106 / 101
+   * - transconductor load margin at the peaks / plus 12 %, mV (gm_headroom)
+     - at least 50
+     - 89 / 74
+     - 67 / 55
+     - 134 / 112
+     - 275 / 256
+
+The IF amplifier's output stack at C now meets its target, and at B it keeps
+45 mV against 41 mV before. M1 at F keeps 14 mV, against 7 mV before.
+
 Not run
 -------
 

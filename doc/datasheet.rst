@@ -59,7 +59,7 @@ and capacitors high) and ff (1.9 V, 85 C, resistors and capacitors low).
 Performance
 -----------
 
-The figures come from one ``.ci/run`` on a clean clone of commit e06d387
+The figures come from one ``.ci/run`` on a clean clone of commit 7848e3a
 (``signoff run signoff/etalif.toml -j 8``, its ``spec/values.csv``). The
 typical figure is the tt corner, and the minimum and maximum are taken over
 tt, ss and ff. The netlist column says what was simulated:
@@ -77,23 +77,25 @@ tt, ss and ff. The netlist column says what was simulated:
 figure                                        limit         min     typ     max     unit     netlist         status
 ============================================  ============  ======  ======  ======  =======  ==============  ==================
 -3 dB edge after trim                         2.76 to 3.24  2.95    2.95    3.03    MHz      extracted core  met
-edge after trim, 5 mismatch samples at tt     2.76 to 3.24  2.94            2.96    MHz      extracted core  met
-edge after trim, ss and ff at 1.7 V and 85 C  2.76 to 3.24  2.82            2.92    MHz      extracted core  met         
+edge after trim, 5 mismatch samples at tt     2.76 to 3.24  2.95            2.97    MHz      extracted core  met
+edge after trim, ss and ff at 1.7 V and 85 C  2.76 to 3.24  2.82            2.93    MHz      extracted core  met         
 edge at code 7, untrimmed                     none          2.42    2.95    3.72    MHz      extracted core  reported
-attenuation at 8 MHz against 1 MHz            at least 35   40.53   41.03   41.03   dB       extracted core  met
-input-referred noise at 1 MHz                 at most 18    15.83   16.82   17.36   nV/rtHz  extracted core  met
-input-referred noise at 1 MHz, stretch        at most 12    15.83   16.82   17.36   nV/rtHz  extracted core  missed
-IM3, 2 x 50 mV at 1.9 and 2.1 MHz             at most -40   -45.03  -43.03  -39.38  dBc      extracted core  missed at ff
-IM3, tt and ff at -40 C                       at most -40   -43.09          -41.66  dBc      extracted core  met
-IM3, ss and ff at 1.7 V and 85 C              at most -40   -44.78          -36.68  dBc      extracted core  missed at ff
-passband gain at 1 MHz                        8 to 12       9.54    9.60    9.64    dB       extracted core  met
-passband gain at 1 MHz, tt                    9 to 11               9.60            dB       extracted core  met
-supply power, normal mode, tt                 at most 4             3.97            mW       extracted core  met
-test-mode start-up                            at most 20    4.4     5.4     6.2     us       extracted core  met
-edge predicted from the count, error          at most 5     0.02    0.02    2.01    %        extracted core  met
-phase margin, transconductor CM loops         at least 45   84.0    84.7    85.7    deg      extracted core  met
-phase margin, IF amplifier buffer loop        at least 45   75.0    76.8    78.0    deg      extracted core  met
-phase margin, IF amplifier CM loop            at least 45   117.0   119.5   121.9   deg      extracted core  met
+attenuation at 8 MHz against 1 MHz            at least 35   40.67   41.07   41.07   dB       extracted core  met
+input-referred noise at 1 MHz                 at most 18    14.04   15.91   17.57   nV/rtHz  extracted core  met
+noise, tt, ss and ff at 1.7 V and 85 C        at most 18    17.71           17.83   nV/rtHz  extracted core  met
+noise, tt, ss and ff at 1.9 V and 85 C        at most 18    17.57           17.60   nV/rtHz  extracted core  met
+input-referred noise at 1 MHz, stretch        at most 12    14.04   15.91   17.57   nV/rtHz  extracted core  missed
+IM3, 2 x 50 mV at 1.9 and 2.1 MHz             at most -40   -42.81  -42.81  -40.86  dBc      extracted core  met         
+IM3, tt and ff at -40 C                       at most -40   -43.48          -42.87  dBc      extracted core  met
+IM3, ss and ff at 1.7 V and 85 C              at most -40   -42.00          -37.90  dBc      extracted core  missed at ff
+passband gain at 1 MHz                        8 to 12       9.54    9.58    9.62    dB       extracted core  met
+passband gain at 1 MHz, tt                    9 to 11               9.58            dB       extracted core  met
+supply power, normal mode, tt                 at most 4             3.98            mW       extracted core  met
+test-mode start-up                            at most 20    4.4     5.4     6.4     us       extracted core  met
+edge predicted from the count, error          at most 5     0.04    0.04    1.08    %        extracted core  met
+phase margin, transconductor CM loops         at least 45   83.7    84.4    85.5    deg      extracted core  met
+phase margin, IF amplifier buffer loop        at least 45   75.1    76.1    76.9    deg      extracted core  met
+phase margin, IF amplifier CM loop            at least 45   120.6   122.8   125.6   deg      extracted core  met
 bias start-up, 1 us supply ramp               at most 10    3.54    4.14    4.74    us       schematic       met
 bias start-up, 1 ms supply ramp               at most 10    0       0       0       us       schematic       met
 counter bench failures                        0                     0                        RTL             met
@@ -101,14 +103,14 @@ counter unknown outputs after reset           0                     0           
 counter worst setup slack                     at least 0            21.664          ns       routed          met
 counter worst hold slack                      at least 0            0.208           ns       routed          met
 counter router violations                     0                     0                        routed          met
-model against transistors, -3 dB edge         at most 3     0.15    1.24    1.98    %        model           met               
-peak SFDR in 2 MHz, stretch                   at least 56   57.56   58.00   58.91   dB       model           met               
+model against transistors, -3 dB edge         at most 3     0.14    1.26    2.12    %        model           met               
+peak SFDR in 2 MHz, stretch                   at least 56   58.03   58.31   58.99   dB       model           met               
 ============================================  ============  ======  ======  ======  =======  ==============  ==================
 
-Two binding rows miss their limits in this run. IM3 misses its limit at ff
-(-39.4 dBc) and at ff with 1.7 V and 85 C (-36.7 dBc). Both stand in
-``signoff/pending``, and ``doc/failures/im3_tails.rst`` gives the cause. The
-noise stretch row (12 nV/rtHz) is missed as well, and it gates nothing. The
+One binding row misses its limit in this run: IM3 at ff with 1.7 V and 85 C
+(-37.9 dBc). It stands in ``signoff/pending``, and
+``doc/failures/im3_tails.rst`` gives the cause. The noise stretch row
+(12 nV/rtHz) is missed as well, and it gates nothing. The
 model rows compare the Verilog-A model, fitted to block runs at each corner's
 trimmed code, with the transistors (``doc/model.rst``).
 
@@ -122,7 +124,7 @@ over supply and temperature. The tester does the following:
    ``trim[3:0]`` to 7. The procedure's constants are taken at code 7.
 2. Raise ``test``. The counter waits for a valid oscillation, counts both
    edges of ``osc`` over 256 reference cycles (15.64 us) and then asserts
-   ``done``. In the sign-off run ``done`` rose 21.8 to 24.6 us after
+   ``done``. In the sign-off run ``done`` rose 21.8 to 25.0 us after
    ``test``, and a run that still counts ends at most 58.3 us after it. A
    part whose oscillation never becomes valid sets ``done`` and ``fail``
    40.1 us after ``test``.
@@ -176,14 +178,13 @@ and IM3 has not been simulated at that level.
 Curves
 ------
 
-The curves are made by ``doc/plots.py`` (``make plots``) from two runs on a
-clean clone of commit 50f8b3f: its sign-off run, which differs from the one
-named above only in the function bench's read-out window, and ``make
-datasheet`` (``benches/datasheet.py``, at tt, on the same extracted core). We
-made the pictures with ``python3 doc/plots.py --signoff DIR --datasheet RUN
---commit 50f8b3f``, with ``DIR`` the sign-off run's
-``build/signoff/etalif/spec`` and ``RUN`` the datasheet run's
-``build/datasheet/spec/datasheet/tt``.
+The curves are made by ``doc/plots.py`` (``make plots``) from two runs: the
+sign-off run named above, on a clean clone of commit 7848e3a, and ``make
+datasheet`` (``benches/datasheet.py``, at tt, on the same extracted core) in
+a working copy whose circuits are those of that commit. We made the pictures
+with ``python3 doc/plots.py --signoff DIR --datasheet RUN --commit 7848e3a``,
+with ``DIR`` the sign-off run's ``build/signoff/etalif/spec`` and ``RUN`` the
+datasheet run's ``build/datasheet/spec/datasheet/tt``.
 
 .. figure:: datasheet_response.png
 
@@ -195,32 +196,33 @@ made the pictures with ``python3 doc/plots.py --signoff DIR --datasheet RUN
 
    Edge at every trim code at tt, 27 C and 1.8 V (``make datasheet``). Every
    transconductor has 25 + code units enabled, so its Gm goes with
-   (25 + code)/32. On the extracted core the edges fit an exponent of 1.115,
-   which the procedure uses.
+   (25 + code)/32. On the extracted core the edges run from 2.26 MHz at
+   code 0 to 3.79 MHz at code 15 and fit an exponent of 1.114, against the
+   1.115 that the procedure uses.
 
 .. figure:: datasheet_testmode.png
 
    Differential node 5 at tt and code 7, with ``test`` rising at 1 us
    (testmode bench of the sign-off run). The record ends when ``done`` rises.
-   The envelope reaches 90 % of its settled 0.35 V peak 5.4 us after
+   The envelope reaches 90 % of its settled 0.36 V peak 5.4 us after
    ``test``.
 
 .. figure:: datasheet_noise.png
 
    Input-referred noise density at tt and code 7, with the source resistors
-   silent (``make datasheet``). It is 16.8 nV/rtHz at 1 MHz, as in the trim
-   bench, and 21.1 nV/rtHz at 100 kHz. Above the edge the ladder's gain
+   silent (``make datasheet``). It is 15.9 nV/rtHz at 1 MHz, as in the trim
+   bench, and 19.7 nV/rtHz at 100 kHz. Above the edge the ladder's gain
    falls, so the density referred to the input rises.
 
 .. figure:: datasheet_twotone.png
 
    Output spectrum at tt and code 7 for two tones of 50 mV peak at 1.9 and
    2.1 MHz (im3 bench of the sign-off run), over the 10 us from 6 us with a
-   Hann window. The upper product (2.3 MHz) is -43.1 dBc, against the bench's
-   least-squares figure of -43.0 dBc. The group near 6 MHz holds the
+   Hann window. The upper product (2.3 MHz) is -42.9 dBc, against the bench's
+   least-squares figure of -42.8 dBc. The group near 6 MHz holds the
    products at three times the tones.
 
 .. figure:: etalif_gyr2.png
    :width: 400
 
-   The drawn L2 core, 524.3 x 519.9 um (``make png``).
+   The drawn L2 core, 524.3 x 565.1 um (``make png``).

@@ -34,8 +34,11 @@ node 5     0.313
 X4         0.404
 =========  ====================================
 
-The fast corner's trimmed gain is near 11 dB, which adds about 12 %. The
-gyrators use unequal transconductances: r = gm2/gm1 is 1.081 for L2 and
+With a fixed IF amplifier the fast corner's trimmed gain was near 11 dB,
+12 % above these peaks, and the headroom rule below keeps that 12 %. The IF
+amplifier's output mirror now follows half of each trim step, which holds the
+trimmed gain between 9.4 and 9.7 dB at the corners and at 85 C (the trim
+bench's noise runs in the ``.ci/run`` of commit 7848e3a). The gyrators use unequal transconductances: r = gm2/gm1 is 1.081 for L2 and
 0.702 for L4, which gives the internal node X the same peak as the larger
 ladder node it joins.
 
@@ -56,8 +59,8 @@ the cell's excess noise factor eps (its output noise current density over
 We use Rt = 10 kOhm, the top of the range that the ladder's noise allows.
 The nine cells then carry 1.49 mA of tail current at k = 2.3 (``make
 prototype``), and the IF amplifier's followers carry 115 uA each and its
-outputs 94 uA through a 0.8 mirror, 0.83 mW in all (``ifa_ac``). The channel
-draws 3.96 mW at tt. At 9 kOhm every one of these currents grows by a ninth,
+outputs 94 uA through a 0.8 mirror at code 7, 0.84 mW in all (``ifa_ac``).
+The channel draws 3.98 mW at tt. At 9 kOhm every one of these currents grows by a ninth,
 which by the same scaling puts the channel near 4.4 mW, over the 4 mW limit.
 
 Cell form and tail ratio
@@ -102,19 +105,23 @@ from the block decks at tt, code 7 (``python3 -m etalif.blocks``).
 figure                           budget           block figure
 ===============================  ===============  =========================
 nine transconductors             2.5 to 3.0 mW    3.1 mW (estimate, gm_cells)
-IF amplifier                     0.85 mW          0.83 mW (ifa_ac)
+IF amplifier                     0.85 mW          0.84 mW (ifa_ac)
 bias                             0.1 mW           0.06 mW (bias_current)
-transconductor eps               3.5              3.64 (gm_noise)
-ladder noise, input-referred     12 nV/rtHz       about 12.3 (from eps)
-IF amplifier noise               9.5 to 10.5      11.5 nV/rtHz (ifa_noise)
-IM3 of one cell, node-5 level    -55 dBc          -55.0 dBc (gm_im3)
-IM3 of the IF amplifier          -55 dBc          -57.9 dBc (ifa_im3)
+transconductor eps               3.5              3.01 to 3.49 by load length,
+                                                  3.31 mean (gm_noise)
+ladder noise, input-referred     12 nV/rtHz       about 11.6 (from the
+                                                  mean eps)
+IF amplifier noise               9.5 to 10.5      10.8 nV/rtHz (ifa_noise)
+IM3 of one cell, node-5 level    -55 dBc          -54.8 dBc (gm_im3)
+IM3 of the IF amplifier          -55 dBc          -57.3 dBc (ifa_im3)
 ===============================  ===============  =========================
 
 The ladder's input-referred noise is about 16.9 nV/rtHz times the square root
 of (eps/10)(Rt/7 kOhm), a scaling of the first cut's breakdown (eps near 10 at
 7 kOhm). The two noise figures add in power, so the channel sits near
-17 nV/rtHz at 27 C, and 85 C adds a few percent.
+16 nV/rtHz at 27 C. Every thermal source grows as the square root of the
+absolute temperature, so 85 C adds about 9 %, which takes the channel to
+17.6 to 17.8 nV/rtHz there with the code held from 27 C.
 
 Headroom
 ~~~~~~~~
@@ -124,8 +131,9 @@ every tail, pair, load and amplifier device must keep 50 mV above V_DSAT.
 
 - The tightest node is X4, at +-0.20 V per side (+-0.23 V at ff). On the load
   side vcm = 1.20 V leaves about 0.27 V under the supply for the load's
-  V_DSAT and its degeneration drop, which is sized at the highest unit
-  current (ff, 85 C).
+  V_DSAT and its degeneration drop. Each cell's drop is sized for the node it
+  drives at the highest unit current (ff, 85 C), and IM3 at that corner keeps
+  it below what the headroom alone allows (``doc/gm_cell.rst``).
 - On the tail side the drop across the degeneration halves is about k times
   the cell's own input peak over two, so the tails run near weak inversion
   (V_DSAT 57 to 98 mV) and the pair's body sits on the tail node.
@@ -165,39 +173,45 @@ Noise breakdown
 ---------------
 
 The ``trim`` bench lists every device's share of the output noise at 1 MHz
-from the .noise device listing and refers it to the input. From the sign-off
-run on a clean clone (schematic, trimmed code, nV/rtHz):
+from the .noise device listing and refers it to the input. The groups below
+are power sums over that listing, from the ``.ci/run`` on a clean clone of
+commit 7848e3a (trimmed code, nV/rtHz). The L2 core is an extraction, whose
+devices carry no names by role, so it is one group.
 
-====================================  =======  =======  =======
-group                                 tt       ss       ff
-====================================  =======  =======  =======
-IF amplifier, all devices             11.49    10.79    11.72
-ladder load resistors                 7.15     6.98     7.28
-ladder loads                          6.71     6.15     7.11
-ladder degeneration resistors         6.34     5.90     6.65
-ladder pairs                          3.74     3.42     4.04
-ladder tails, loops, switches         0.01     0.01     0.01
-total                                 16.80    15.79    17.37
-====================================  =======  =======  =======
+====================================  =======  =======  =======  =======  =======  =======
+group                                 tt       ss       ff       tt       ss       ff
+                                                                 85 C     85 C     85 C
+                                                                 1.7 V    1.7 V    1.7 V
+====================================  =======  =======  =======  =======  =======  =======
+IF amplifier, all devices             10.77    9.95     11.25    11.93    12.46    11.28
+L2 core, all devices                  8.05     6.78     9.31     9.02     8.60     9.48
+L4 and termination load resistors     5.13     4.49     5.77     5.69     5.50     5.91
+L4 and termination loads              4.20     3.46     4.90     4.78     4.57     5.01
+L4 and termination degeneration       4.60     3.86     5.30     5.22     5.00     5.46
+L4 and termination pairs              2.71     2.24     3.21     3.09     2.89     3.32
+tails, loops, switches, bias          0.02     0.02     0.03     0.02     0.02     0.03
+total                                 15.91    14.04    17.57    17.77    17.71    17.83
+====================================  =======  =======  =======  =======  =======  =======
 
 The five largest single devices at tt are all in the IF amplifier: R1
-(4.94 nV/rtHz), the two followers M1P and M1N (3.73 each) and the two mirror
-outputs M4P and M4N (3.50 each). The ladder's tails no longer appear, because
-their noise is common mode.
+(4.94 nV/rtHz), the two followers M1P and M1N (3.46 each) and the two mirror
+outputs M4P and M4N (3.24 each). The ladder's tails no longer appear, because
+their noise is common mode. ``doc/failures/noise.rst`` has the history.
 
 Results
 -------
 
-A sign-off run on a clean clone (``.ci/run`` on commit e06d387), with the
+A sign-off run on a clean clone (``.ci/run`` on commit 7848e3a), with the
 channel on the extracted L2 core and the bandgap common mode, gave at tt, ss
-and ff: the edge after trim at 2.95, 3.03 and 2.95 MHz (2.94 to 2.96 MHz in
-five mismatch samples, 2.82 and 2.92 MHz at 1.7 V and 85 C on ss and ff),
-noise at 16.82, 15.83 and 17.36 nV/rtHz, IM3 at -43.0, -45.0 and -39.4 dBc,
-and 3.97 mW at tt. IM3 at ff misses its row, and so does ff at 1.7 V and
-85 C (-36.7 dBc). The README's table has every figure.
+and ff: the edge after trim at 2.95, 3.03 and 2.95 MHz (2.95 to 2.97 MHz in
+five mismatch samples, 2.82 and 2.93 MHz at 1.7 V and 85 C on ss and ff),
+noise at 15.91, 14.04 and 17.57 nV/rtHz (17.57 to 17.83 at 85 C on tt, ss and
+ff, both supplies), IM3 at -42.8, -41.5 and -40.9 dBc, and 3.98 mW at tt. IM3
+at ff, 1.7 V and 85 C misses its row (-37.9 dBc). The README's table has every
+figure.
 
-The same run took 16.7 minutes on eight cores and 99.8 CPU-minutes, with the
-layout checks, the counter's flow and the model bench in it. Its 13 test-mode
+The same run took 18.0 minutes on eight cores and 103.1 CPU-minutes, with the
+layout checks, the counter's flow and the model bench in it. Its 17 test-mode
 transients with the counter in d_cosim are still the longest runs, at about
 100 s each alone at tt, now that the reference clock is a digital source
 and the deck integrates with the trapezoidal rule

@@ -273,3 +273,10 @@ Where a run is named, the figure comes from ``signoff run`` on
      - ``counter_rtl`` bench: ``osc`` starting 10 us after ``test`` at
        2.7 MHz ends with ``done``, no ``fail`` and a count of 85 (84.5
        expected), 34.4 us after ``test``.
+   * - R13
+     - At 85 C, code held, the channel gave 18.7 (tt) and 19.9 (ss) nV/rtHz,
+       where no row ran.
+     - serious
+     - Follower sources on their own gate line, output mirror trimmed in half
+       steps, load lengths by driven node.
+     - ``noise_hot_low_supply`` and ``noise_hot_high_supply`` rows.

@@ -9,14 +9,18 @@ shunt capacitors beside it, and it is the block that is drawn in Magic. The
 cell contains the four L2 transconductors and three differential capacitor
 arrays:
 
-========  =====================  ========  ==========  ===============
-cell      connection             Gm (uS)   tail (uA)   wtail, lres
-========  =====================  ========  ==========  ===============
-xgm1a     node 1 into X          96.2      63.8        7.103, 21.09
-xgm1b     node 3 into X          96.2      84.1        9.501, 22.05
-xgm2a     X into node 1          104.0     89.2        10.05, 20.2
-xgm2b     X into node 3          104.0     89.2        10.05, 20.2
-========  =====================  ========  ==========  ===============
+========  =====================  ========  ==========  ===============  ==========
+cell      connection             Gm (uS)   tail (uA)   wtail, lres      lload (um)
+========  =====================  ========  ==========  ===============  ==========
+xgm1a     node 1 into X          96.2      63.8        7.103, 21.09     258
+xgm1b     node 3 into X          96.2      84.1        9.501, 22.05     258
+xgm2a     X into node 1          104.0     89.2        10.05, 20.2      370
+xgm2b     X into node 3          104.0     89.2        10.05, 20.2      243
+========  =====================  ========  ==========  ===============  ==========
+
+Each cell's load resistors take the length that the crest of the node it
+drives allows (``doc/gm_cell.rst``). xgm2a drives node 1, the smallest crest
+of the ladder, and takes the longest.
 
 C1, C3 and C_X are arrays of one 8.5 um ``cap_mim_m3_1`` unit (150.1 fF), 6,
 28 and 20 units a half. Each array's two halves are anti-parallel, so each
@@ -35,7 +39,7 @@ Layout
 ``layout/etalif_gyr2.tcl`` draws the core (``make layout``, about 10 s on one
 core). It places the kit's own device cells by loops and wires them with
 straight metal. There is no router, and the routing tracks are packed by the
-script. The core is 524.3 x 519.9 um (272,600 um2). ``doc/etalif_gyr2.png``
+script. The core is 524.3 x 565.1 um (296,300 um2). ``doc/etalif_gyr2.png``
 shows it (``make png``, by ``layout/render.py``).
 
 .. image:: etalif_gyr2.png
@@ -43,7 +47,10 @@ shows it (``make png``, by ``layout/render.py``).
 
 - The four transconductors are stacked, gm1a (node 1) at the top, then gm2a
   and gm2b (X into nodes 1 and 3), and gm1b (node 3) at the bottom. Each is
-  374 um wide and 123 to 129 um high.
+  374 um wide and 131 to 150 um high. The script draws one variant of the
+  cell for each set of sizes (``n1``, ``n3``, ``x2n1`` and ``x2n3``), and the
+  load resistor chains of a variant take its load length with the segment
+  counts of the 192 um chains, so the load row grows with the length.
 - In each transconductor the rows are, from the top: load resistors, loads,
   input pairs in their own deep n-wells, degeneration resistors, tails, and
   enable switches. The core slice sits on the left, then the slices of 1, 2,
@@ -97,6 +104,12 @@ X      6004         649          686 / 700    6999           -2.5 %
 
 The targets are 2473, 9152 and 7181 fF. C1 is 9 % low, because the even
 count moves it in steps of 2 x 314 fF, and 8 units would make it 14 % high.
+
+The longer load resistors of the present core move the wiring and the
+capacitance to other nodes by at most 4 fF on each node, so the table stands.
+We summed the capacitors of its extraction (``make extracted`` on commit
+7848e3a) and of the core before it (commit fd461b9) by node, with a script
+that we did not keep.
 
 The channel simulates the sign-off's own extraction (``signoff extract``)
 with two reductions, made by ``layout/merge_fingers.py`` (``make extracted``):
@@ -206,6 +219,11 @@ zero errors), LVS, the extraction, the inductance row and the layout fault.
 On the extracted core at tt the inductance is 843.3 uH with node 1 driven and
 841.7 uH with node 3 driven, -1.8 and -1.9 % from the prototype's 858.4 uH,
 with a quality factor of 22.7 and 22.2.
+
+With the load lengths by driven node, the ``.ci/run`` on a clean clone of
+commit 7848e3a passed the core's configuration again (DRC, LVS, the
+extraction, the inductance row and the layout fault). The inductance is
+843.3 uH with node 1 driven and 841.7 uH with node 3 driven, as before.
 
 On the schematic core, before it was drawn, the same bench gave 843.8 and
 842.3 uH at tt, 1115 uH at ss and 602 uH at ff (``signoff sim

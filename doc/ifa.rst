@@ -196,7 +196,7 @@ of M5 is 1.69/1.
      - 11 uA
      - into the cmo diode
    * - slice switches
-     - 1/0.15
+     - 4/0.15 (M4), 1/0.15 (M5)
      -
      - a transmission gate and a pull device per slice gate line
    * - R1
@@ -229,7 +229,7 @@ load estimates. Each deck in ``benches/blocks`` runs at a corner with
 takes ``vbn``, ``vcm``, ``vcmi`` and the slice enables from an instance of
 ``etalif_bias`` (code 7, test low, nothing else on its reference) and checks
 the reference current, which is 5.02, 4.08 and 6.36 uA at tt, ss and ff. The
-table was run on the netlist of commit 04297ef.
+table was run on the netlist of commit 7848e3a.
 
 .. list-table::
    :header-rows: 1
@@ -249,9 +249,9 @@ table was run on the netlist of commit 04297ef.
    * - -3 dB bandwidth (MHz)
      -
      - ifa_ac
-     - 30.7
-     - 26.6
-     - 32.6
+     - 30.3
+     - 29.6
+     - 32.0
    * - idle supply current of the cell (mA)
      -
      - ifa_ac
@@ -273,21 +273,21 @@ table was run on the netlist of commit 04297ef.
    * - input-referred noise at 1 MHz (nV/rtHz)
      - at most 9.5 at tt
      - ifa_noise
-     - 10.78
-     - 10.28
+     - 10.77
+     - 10.09
      - 11.04
    * - buffer loop: DC gain (dB), unity gain (MHz), phase margin (deg)
      - PM at least 45
      - ifa_loops
-     - 30.4, 23.1, 75.9
-     - 31.4, 23.5, 74.9
-     - 29.2, 24.4, 76.7
+     - 30.4, 22.7, 76.0
+     - 31.4, 22.7, 75.1
+     - 29.2, 24.0, 76.9
    * - common-mode loop: DC gain (dB), unity gain (MHz), phase margin (deg)
      - PM at least 45
      - ifa_loops
      - 25.7, 18.4, 69.9
-     - 25.9, 17.5, 71.1
-     - 25.0, 19.4, 71.2
+     - 25.9, 17.5, 70.8
+     - 25.0, 19.5, 71.2
    * - smallest V_DS - V_DSAT at the peaks, M1 (V)
      - at least 0.05
      - ifa_headroom
@@ -322,7 +322,7 @@ table was run on the netlist of commit 04297ef.
      - at most -55
      - ifa_im3
      - -57.3
-     - -55.2
+     - -52.7
      - -59.1
    * - peak R1 current over the follower bias at the IM3 test
      -
@@ -397,14 +397,13 @@ deck.
 Channel results
 ---------------
 
-The function, stability, im3 and model rows come from ``signoff sim
-signoff/etalif.toml BENCH --corner C`` on the netlists of commit 04297ef,
-which is not a sign-off. The noise rows call the trim bench's noise run
-(``channel.noise``) directly, with the code held at the trim code of 27 C
-(tt 7, ss 14, ff 1), on the schematic of every cell except the extracted L2
-core. The 85 C rows run at 1.7 V or 1.9 V with the corner's passives. The figures in brackets belong to the cell of
-commit fd461b9. The noise ones come from the same runs, the others from the
-sign-off run recorded in the README, whose netlists are the same.
+The channel figures come from the ``.ci/run`` on a clean clone of commit
+7848e3a, which holds this cell and the ladder's load lengths by driven node
+(``doc/gm_cell.rst``). The figures in brackets come from the sign-off run of
+commit e06d387, before either change, and those at 85 C from ``signoff sim
+signoff/etalif.toml trim --corner tt,ss --samples 0 --at temp=85 --at
+vdd=1.7,1.9`` on commit d09e6a5, whose circuit is the same. Every noise figure
+is the trim bench's, with the code held from 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -413,65 +412,70 @@ sign-off run recorded in the README, whose netlists are the same.
      - tt
      - ss
      - ff
-   * - passband gain at 1 MHz (dB), function
-     - 9.57 (9.60)
-     -
-     -
+   * - passband gain at 1 MHz and code 7 (dB), function
+     - 9.58 (9.60)
+     - 9.54 (9.54)
+     - 9.62 (9.64)
    * - supply power of the channel (mW), function
-     - 3.979 (3.972)
+     - 3.979 (3.971)
      -
      -
    * - buffer loop phase margin (deg), stability
-     - 75.9
-     - 75.0
-     - 76.7
+     - 76.1 (76.8)
+     - 75.1 (75.0)
+     - 76.9 (78.0)
    * - node 1 phase margin (deg), stability
-     - 118.6
-     - 116.5
-     - 121.3
+     - 122.8 (119.5)
+     - 120.6 (117.0)
+     - 125.6 (121.9)
    * - IM3 (dBc), im3
-     - -42.9 (-43.0)
-     - -44.1 (-45.0)
+     - -42.8 (-43.0)
+     - -41.5 (-45.0)
      - -40.9 (-39.4)
    * - IM3 at -40 C (dBc), im3
-     - -42.8 (-43.1)
+     - -42.9 (-43.1)
      -
      - -43.5 (-41.7)
    * - IM3 at 1.7 V and 85 C (dBc), im3
-     - -40.3
-     - -42.9 (-44.8)
-     - -38.8 (-36.7)
+     -
+     - -42.0 (-44.8)
+     - -37.9 (-36.7)
    * - model against transistors, -3 dB edge (%), model
      - 1.26 (1.24)
-     -
-     -
-   * - peak SFDR in 2 MHz on the model (dB), model
-     - 58.1 (58.0)
-     -
-     -
-   * - noise at 27 C, own supply (nV/rtHz)
-     - 16.37 (16.82)
-     - 14.91 (15.83)
-     - 18.09 (17.36)
-   * - noise at 85 C and 1.7 V (nV/rtHz)
-     - 18.26 (18.69)
-     - 18.21 (19.89)
-     - 18.34 (17.51)
-   * - noise at 85 C and 1.9 V (nV/rtHz)
-     -
-     - 18.05 (19.79)
-     -
+     - 2.12 (1.98)
+     - 0.14 (0.15)
+   * - noise at the corner (nV/rtHz), trim
+     - 15.91 (16.82)
+     - 14.04 (15.83)
+     - 17.57 (17.36)
+   * - noise at 85 C and 1.7 V (nV/rtHz), trim
+     - 17.77 (18.69)
+     - 17.71 (19.89)
+     - 17.83
+   * - noise at 85 C and 1.9 V (nV/rtHz), trim
+     - 17.60 (18.57)
+     - 17.58 (19.79)
+     - 17.57
 
-The IF amplifier's share of the noise power is 43 % (tt), 50 % (ss) and 39 %
-(ff) at 27 C, and 43 % (tt), 47 % (ss, 1.7 and 1.9 V) and 38 % (ff) at 85 C.
-ss gains most because the slices raise its trimmed gain, and ff loses because
-they lower it, so the ladder's noise counts for more at the input. At ff the
-noise at 27 C now misses the 18 nV/rtHz limit.
+The IF amplifier's share of the noise power is 46 % (tt), 50 % (ss) and 41 %
+(ff) at the corners, and 45 %, 50 % and 40 % at 85 C and 1.7 V. ss gains most
+because the slices raise its trimmed gain, and ff loses some because they
+lower it, so the ladder's noise counts for more at the input there. IM3 at ss
+is 3.5 dB worse than before, because the slices raise the trimmed gain at ss
+by about 0.9 dB and the amplifier's own IM3 at ss is -52.7 dBc.
+
+The slices' transmission gates are 4 um wide. With 1 um gates, at ss and
+-40 C, where the mirror line sits near 0.84 V, both devices of each gate were
+close to cut off, so the slices carried almost no signal at 2 MHz. The
+amplifier's output tone in ``ifa_im3`` at ss was 0.9 dB lower and its IM3
+-55.2 dBc, its phase at 1 MHz at code 15 was -4.0 deg, and the model bench
+missed the transistors' edge by 3.79 % at ss, against 3 %.
 
 Noise
 -----
 
-At tt and 1 MHz the input-referred contributors from the noise deck are:
+At tt and 1 MHz the input-referred contributors from the noise deck
+(``ifa_noise`` on commit 7848e3a) are:
 
 .. list-table::
    :header-rows: 1
@@ -559,12 +563,17 @@ Design notes
   times as much.
 - M5 is 8 x M7 at code 7, so M14 sources the remaining 11 uA and the
   common-mode loop can move the output both ways.
-- The slice switches are minimum size because the gate lines carry no DC
-  current. The M4 switches sit on ``fbpi`` inside the buffer loop, whose phase
-  margin stays within 1 degree of its value before the slices.
+- The M5 slice switches are minimum size, because their gate lines carry no
+  signal. The M4 slice switches are 4 um wide (see Channel results) and sit
+  on ``fbpi`` inside the buffer loop, whose phase margin stays within 1.1
+  degrees of its value before the slices.
 
 Design failures
 ---------------
+
+The slice figures at ss below were taken with 1 um slice gates, which carried
+almost no signal there (see Channel results), so they understate what the
+slices do at ss.
 
 PMOS bias line at ss
   With 0.3 V across each PMOS source resistor, ``pbias`` sat at 0.08 V at ss
@@ -636,6 +645,5 @@ Body of M1 on its source, with a level shift
   that are not in the repository.
 
 Not yet run: mismatch samples of the block alone, a transient start-up of the
-block from a supply ramp, and, in the channel, the trim and testmode benches,
-the model bench at ss and ff, the function bench at ss and ff and the
-stability bench at 1.7 V and 85 C.
+block from a supply ramp, and the channel's stability bench at 1.7 V and
+85 C.

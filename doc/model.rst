@@ -46,9 +46,10 @@ trimmed code. The code comes from the same AC search at 27 C and 1.8 V that
 the ``im3`` bench uses.
 
 We take the transconductor sizes from the sizing deck
-``benches/blocks/gm_cells.sp``, in which each of the seven distinct sizes
-(``wtail``, ``lres``) was set against the prototype's Gm target, and not from
-the product netlists. The transistor channel runs on the product netlists, so
+``benches/blocks/gm_cells.sp``, in which each of the nine size groups
+(``wtail`` and ``lres``, set against the prototype's Gm target, and the load
+length ``lload`` of the node the cell drives) is given, and not from the
+product netlists. The transistor channel runs on the product netlists, so
 a netlist that has left the sizing shows up as an edge error rather than
 being copied into the model. The capacitors of the model channel likewise
 come from the prototype (``make prototype``): C5 and C_X4 as two MIM halves
@@ -97,44 +98,46 @@ fixture's floating EMF behind 2 x 200 ohm.
 Fitted parameters
 -----------------
 
-Every value below was printed by ``signoff sim signoff/etalif.toml model
---corner CORNER``, with the cells' schematics in the block runs. Capacitances
-are per side.
+Every value below was printed by the ``model`` bench in the ``.ci/run`` on a
+clean clone of commit 7848e3a, with the cells' schematics in the block runs.
+Capacitances are per side.
 
 ============================  ==========  ==========  ==========
 parameter                     tt          ss          ff
 ============================  ==========  ==========  ==========
 trimmed code                  7           15          1
-L2 gm1 on node 1, gm (uS)     96.03       110.88      86.37
-L2 gm1 on node 3, gm (uS)     96.20       110.91      86.60
-L2 gm2, gm (uS)               103.99      119.98      93.51
-L4 gm1 on node 3, gm (uS)     119.45      138.00      107.19
-L4 gm1 on node 5, gm (uS)     119.48      138.17      107.15
-L4 gm2, gm (uS)               83.76       96.44       75.53
-termination, gm (uS)          100.00      115.44      89.92
-IF amplifier, gm (uS)         645.1       585.8       728.6
+L2 gm1 on node 1, gm (uS)     96.03       110.83      86.35
+L2 gm1 on node 3, gm (uS)     96.19       110.85      86.57
+L2 gm2 (both), gm (uS)        103.98      119.92      93.48
+L4 gm1 on node 3, gm (uS)     119.44      137.93      107.15
+L4 gm1 on node 5, gm (uS)     119.47      138.10      107.13
+L4 gm2 (both), gm (uS)        83.75       96.39       75.50
+termination, gm (uS)          99.99       115.39      89.90
+IF amplifier, gm (uS)         642.9       657.7       658.2
 ladder cells, g3 (uA/V³)      -3.2 to     -4.5 to     -2.4 to
-                              -10.0       -14.3       -7.2
-IF amplifier, g3 (uA/V³)      -172        -70         -551
-ladder cells, gout (uS)       0.98 to     1.14 to     0.91 to
-                              1.33        1.54        1.23
-IF amplifier, gout (uS)       102.2       93.2        115.3
-ladder cells, cin (fF)        520 to 555  497 to 541  548 to 577
-ladder cells, cout (fF)       719 to 767  778 to 826  664 to 708
-IF amplifier, cin (fF)        1507        1443        1593
-IF amplifier, cout (fF)       84          86          82
-ladder cells, eps             3.48 to     3.52 to     3.47 to
-                              4.30        4.37        4.28
-IF amplifier, eps             5.12        5.27        5.05
+                              -10.0       -14.4       -7.2
+IF amplifier, g3 (uA/V³)      -97         -58         -168
+ladder cells, gout (uS)       0.91 to     1.03 to     0.84 to
+                              1.29        1.46        1.19
+IF amplifier, gout (uS)       102.3       93.4        115.0
+ladder cells, cin (fF)        520 to 555  498 to 541  548 to 577
+ladder cells, cout (fF)       715 to 764  772 to 819  661 to 705
+IF amplifier, cin (fF)        2291        2227        2375
+IF amplifier, cout (fF)       103         110         99
+ladder cells, eps             3.10 to     3.11 to     3.11 to
+                              4.00        4.05        4.00
+IF amplifier, eps             4.49        5.02        4.20
 test-mode cell input (fF)     68          69          70
 ============================  ==========  ==========  ==========
 
 The largest ``g3`` of the ladder belongs to the cells with the smallest tail
 for their Gm (L2 gm1 on node 1, L4 gm1 on node 5 and the termination, -10.0,
 -9.8 and -8.2 uA/V³ at tt). The DC slope of the transfer fit agrees with the
-AC ``gm`` within 0.01 % for the ladder cells and within 0.35 % for the IF
-amplifier. The excess phase of the ladder cells at 1 MHz is 0.09 to 0.24
-degrees, which the model leaves out.
+AC ``gm`` within 0.01 % for the ladder cells and within 0.21 % for the IF
+amplifier. The excess phase at 1 MHz, which the model leaves out, is 0.09 to
+0.24 degrees in the ladder cells and 2.2 to 2.7 degrees in the IF amplifier.
+The IF amplifier's gm follows half of each trim step, so it is about the same
+at every corner's code.
 
 Results
 -------
@@ -149,17 +152,19 @@ their products.
 =====================================  ========  ========  ========  ===========
 figure                                 tt        ss        ff        limit
 =====================================  ========  ========  ========  ===========
-transistor edge (MHz)                  2.9535    3.1043    2.9499
-model edge (MHz)                       2.9901    3.1658    2.9546
-edge error, ``edge_error_pct`` (%)     1.24      1.98      0.16      at most 3
-model noise at 1 MHz (nV/rtHz)         16.78     15.74     17.38
-output noise in the band (uV rms)      73.5      60.1      85.4
-peak SFDR in 2 MHz, ``sfdr_db`` (dB)   58.0      59.0      57.5      56, stretch
-CPU time of the bench (s)              91        90        104
+transistor edge (MHz)                  2.9550    3.1021    2.9521
+model edge (MHz)                       2.9923    3.1678    2.9562
+edge error, ``edge_error_pct`` (%)     1.26      2.12      0.14      at most 3
+model noise at 1 MHz (nV/rtHz)         15.88     13.87     17.58
+output noise in the band (uV rms)      69.7      59.4      79.1
+peak SFDR in 2 MHz, ``sfdr_db`` (dB)   58.3      59.0      58.0      56, stretch
 =====================================  ========  ========  ========  ===========
 
 The model's edge is high at every corner, and the error grows with the code
-(0.16 % at code 1, 1.24 % at code 7 and 1.98 % at code 15). Before the core
+(0.14 % at code 1, 1.26 % at code 7 and 2.12 % at code 15). The IF
+amplifier's excess phase moves it the same way: with 1 um gates on its mirror
+slices the amplifier's phase at ss and code 15 was -4.0 degrees and the error
+3.79 %, against -2.7 degrees and 2.12 % with the 4 um gates. Before the core
 was drawn, with the schematic core and without the wiring capacitors above,
 the same bench gave 0.013, 0.19 and 0.57 % at codes 7, 14 and 0. The code and
 the corner change together in these runs. One explanation is capacitance in
@@ -167,9 +172,10 @@ the extracted transconductors that scales with the enabled slices and that
 the schematic block runs do not see. We have not checked this against a block
 run of the extracted cells.
 
-The model's noise agrees with the transistor channel's ``trim`` figures in
-the README (16.80, 15.79 and 17.37 nV/rtHz on the schematic core at the test-mode codes
-7, 13 and 1). The peak SFDR is taken
+The model's noise agrees with the transistor channel's ``trim`` figures of
+the same run (15.91, 14.04 and 17.57 nV/rtHz at the test-mode codes 7, 14 and
+1, against the model's 15.88, 13.87 and 17.58 at the AC search's codes 7, 15
+and 1). The peak SFDR is taken
 from a two-tone sweep of 5, 10, 20, 40 and 80 mV per tone at 1.9 and 2.1 MHz.
 The level at which the larger product's power equals the band noise is found
 by interpolating both curves on log axes, and it lies between 20 and 40 mV at
@@ -181,8 +187,8 @@ Records
 -------
 
 Two sweeps are too long for CI and run on the model with make targets, at tt
-and the trimmed code. Both ran on this model over commit b3b0510, whose
-extracted core gives the same ``model`` bench figures as the tables above.
+and the trimmed code. Both ran over commit b3b0510, before the IF amplifier's
+trim slices and the ladder's load lengths, and have not been run since.
 
 ``make model-im3`` sweeps the two-tone level from 5 to 100 mV per tone on the
 model and runs the transistor channel's two-tone test (the ``im3`` bench's

@@ -98,14 +98,52 @@ Attempts
    85 C is -51.3 dBc. The line and the slice switches add 10 uA and 18 uW per
    cell.
 
+9. Load drop by driven node (kept)
+   Every cell had the load drop of the cells that drive X4, although four
+   of the five ladder nodes have a smaller crest. A load resistor length per
+   unit, ``lload``, was added to the cell with ``Rreplica`` following it, and
+   ``gm_headroom`` gained a class for every driven node. At about 55 mV of
+   load margin at each node's crest plus 12 % on ff, 1.7 V and 85 C the
+   lengths are 224 um for the cells that drive X4, 243 um for node 3, 258 um
+   for X2, 306 um for L4 gm2b (held by the test-mode amplitude on node 5),
+   340 um for the termination and 370 um for node 1, against 192 um before.
+   eps is 3.01 to 3.49 at tt (``gm_noise``). On the channel with the code held
+   from 27 C, in a noise deck with the extracted core that we did not keep,
+   the input-referred noise at 85 C and 1.7 V fell from 18.69 to 18.22
+   nV/rtHz at tt and from 19.89 to 19.38 nV/rtHz at ss, 5 % of the noise
+   power, and the ladder's share from 54.0 to 51.6 %.
+
+   On the IF amplifier of that time, IM3 at ff, 1.7 V and 85 C (``im3``) rose
+   from -36.7 to -35.7 dBc. The termination cell alone (``gm_im3``) lost
+   3.0 dB there at 340 um, although its load kept 67 mV at the node's own
+   crest, and only 0.2 dB at ff and 1.9 V. 50 mV above V_DSAT does not keep
+   the load linear at that corner, so the headroom rule is not a linearity
+   rule. With the schematic core, setting groups back to 192 um one at a time
+   gave back 0.08 dB for L2 gm2a, 0.23 dB for the termination and L4 gm2b,
+   0.26 dB for L4 gm1 and gm2a and 0.33 dB for L2 gm1 and gm2b.
+
+10. Lengths held by IM3 (not kept)
+    L2 gm2a kept 370 um and the termination took 260 um, the cells that drive
+    X4 went down to 160 um and the others kept 192 um. That held IM3 at ff,
+    1.7 V and 85 C at -36.7 dBc, but it kept only 1.0 to 1.2 % of the noise
+    power (18.60 nV/rtHz at tt and 19.77 at ss in the same deck), and with the
+    IF amplifier's trimmed mirror the channel stayed above 18 nV/rtHz at
+    85 C (18.17, 18.10 and 18.26 at tt, ss and ff, 1.7 V).
+
+    The IF amplifier's output mirror now follows half of each trim step, which
+    lowers the fast corner's trimmed gain by about 0.9 dB and its swings with
+    it. With that amplifier and the lengths of attempt 9, IM3 at ff, 1.7 V and
+    85 C is -37.9 dBc in the ``.ci/run`` of commit 7848e3a, 1.2 dB better than
+    before either change, so the lengths of attempt 9 are kept.
+
 What limits it now
 ------------------
 
 The load side sets eps. Its noise goes as k times the peak over the
-degeneration drop, and the drop is bounded by the X4 crest at 1.7 V and the
-bias block's high current at ff and 85 C, where the cells that drive X4 keep
-53 mV. The remaining terms are the degeneration (1.05), which is the price of
-a resistor-defined Gm, and the pair (0.39). A unit current that holds at ff
-and 85 C would let the load drop return to 0.10 V and eps to about 3.35. A
-vcm 30 mV lower would do the same, but by our estimate it would leave the
-tails of the cells that sense X4 about 40 mV above V_DSAT at 85 C.
+degeneration drop, and the drop is bounded by the crest of the node each cell
+drives at ff, 1.7 V and 85 C, where the bias block's current is highest, and
+by IM3 at that corner. The remaining terms are the degeneration (1.05), which
+is the price of a resistor-defined Gm, and the pair (0.39). A unit current
+that holds at ff and 85 C would let the loads drop more. A lower vcm would
+also give the loads room, but the tails of the cells that sense X4 keep only
+50 mV at ff, 1.7 V and 85 C (``gm_headroom``), so they have none to give.
