@@ -13,7 +13,7 @@ rtrim1 t1s t1 1k
 rtrim2 t2s t2 1k
 rtrim3 t3s t3 1k
 rtest tsts tst 1k
-xbias vdd 0 t0 t1 t2 t3 tst vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_bias
+xbias vdd 0 t0 t1 t2 t3 tst vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 bg bg bgb bgb etalif_bias
 
 * CORE
 * The common-mode loops are closed here, as the ladder closes them.

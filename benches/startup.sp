@@ -14,19 +14,19 @@ ccmi vcmi 0 0.5p
 * The bias also has a zero-current operating point, so the nodesets start the Newton iteration
 * from the live state. They only seed it, and the start-up devices are off in that state.
 vsteady vddd 0 {vdd}
-xsteady vddd 0 0 0 0 0 0 vcmd vcmid vbnd td ed0 ed1 ed2 ed3 ebd0 ebd1 ebd2 ebd3 etalif_bias
+xsteady vddd 0 0 0 0 0 0 vcmd vcmid vbnd td ed0 ed1 ed2 ed3 ebd0 ebd1 ebd2 ebd3 bg_steady bg_steady bgb_steady bgb_steady etalif_bias
 vsteadyload vddd itaild 0
 xsteadyload itaild vbnd vcmd vcmid biasload
-.nodeset v(xsteady.nb)={vdd-1.2} v(xsteady.g)={vdd-1.2} v(xsteady.na)=0.7 v(xsteady.va)=0.95 v(vbnd)=0.75
+.nodeset v(xsteady.nb)={vdd-1.2} v(bg_steady)={vdd-1.2} v(xsteady.na)=0.7 v(xsteady.va)=0.95 v(vbnd)=0.75
 
 * RAMPS
 vfast vddf 0 pwl(0 0 1u {vdd})
-xfast vddf 0 0 0 0 0 0 vcmf vcmif vbnf tf ef0 ef1 ef2 ef3 ebf0 ebf1 ebf2 ebf3 etalif_bias
+xfast vddf 0 0 0 0 0 0 vcmf vcmif vbnf tf ef0 ef1 ef2 ef3 ebf0 ebf1 ebf2 ebf3 bg_fast bg_fast bgb_fast bgb_fast etalif_bias
 vfastload vddf itailf 0
 xfastload itailf vbnf vcmf vcmif biasload
 
 vslow vdds 0 pwl(0 0 1m {vdd})
-xslow vdds 0 0 0 0 0 0 vcms vcmis vbns ts es0 es1 es2 es3 ebs0 ebs1 ebs2 ebs3 etalif_bias
+xslow vdds 0 0 0 0 0 0 vcms vcmis vbns ts es0 es1 es2 es3 ebs0 ebs1 ebs2 ebs3 bg_slow bg_slow bgb_slow bgb_slow etalif_bias
 vslowload vdds itails 0
 xslowload itails vbns vcms vcmis biasload
 

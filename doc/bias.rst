@@ -26,6 +26,9 @@ transconductors' degeneration, and the reference diode sums a blend of the two.
   goes as 1/RV, as the transconductors' signal current does, and RV's own
   +0.5e-3/K leaves a drift of +3 % to -4 % over -40 to 85 C. The OTA tail MA3
   mirrors the constant-gm core, so the V/R core needs no bias of its own.
+  CG (5 pF MIM) on the OTA output sets the loop's dominant pole. Its second
+  pole sits at ``vb``, where RV (about 190 kohm) meets the gate of MA1 and
+  its own capacitance, and CG keeps the crossover near 3 MHz, below it.
 - **Blend.** MBV takes a/8 of the V/R current from ``g`` and MBC takes
   (8 - a)/8 of the constant-gm current from ``nb``. Both use the same
   1 um by 4 um finger as the cores' PMOS devices, so the blend is set by finger
@@ -42,6 +45,10 @@ transconductors' degeneration, and the reference diode sums a blend of the two.
   supply. CV1 and CV2
   (0.8 pF MIM each) hold the lines against kickback from the common-mode
   amplifiers' gates.
+- **Loop breaks.** Each OTA output and the gate line it drives are separate
+  ports (``go`` and ``gi`` for the V/R loop, ``gbo`` and ``gbi`` for the
+  reference). The channel ties each pair, and the stability bench breaks the
+  two loops there.
 - **Start-up.** Each core has its own start-up: a weak PMOS pull-up (MS1,
   MSV1, about 0.1 uA) raises a node that turns on a pull-down on the core's
   PMOS gate (MS3 on ``nb``, MSV3 on ``g``). Once the core's NMOS gate reaches a
@@ -61,7 +68,8 @@ transconductors' degeneration, and the reference diode sums a blend of the two.
 
 The cell holds 53 MOSFETs (25 nfet_01v8, 2 nfet_01v8_lvt, 26 pfet_01v8),
 9 pnp_05v5 emitters in 2 instances, 7 res_high_po resistors, 4 cap_mim_m3_1
-capacitors and 2 wire load estimates.
+capacitors and 5 wire load estimates (``vbn`` and ``vcm`` 100 fF, ``gi`` and
+``gbi`` 40 fF, ``vb`` 20 fF).
 
 Ports
 -----
@@ -99,6 +107,12 @@ Ports
    * - enb0 to enb3
      - out
      - complements of en0 to en3
+   * - go, gi
+     - out, in
+     - V/R OTA output and the gate line it drives, tied by the parent
+   * - gbo, gbi
+     - out, in
+     - reference OTA output and the gate line it drives, tied by the parent
 
 Sizes
 -----
@@ -122,8 +136,8 @@ Sizes
      - 4/1 / 2/2 / 2/2
      - OTA pair, loads and 2.5 uA tail
    * - CG
-     - 10 x 10 MIM
-     - dominant pole of the V/R loop
+     - 50 x 50 MIM
+     - dominant pole of the V/R loop, 5 pF
    * - MBV, MBC
      - 4/4 (nf = 4) each
      - blend, a = 4
@@ -345,11 +359,11 @@ than 10 % off the expected value, and 0 when the bias is already there.
      - ff at -40 C, 1.7 V
      - ss at 85 C
    * - after a 1 us ramp (us)
-     - 3.4
-     - 3.9
-     - 2.9
+     - 3.5
+     - 4.0
+     - 3.0
      - 3.1
-     - 3.9
+     - 4.0
    * - after a 1 ms ramp (us)
      - 0
      - 0
@@ -379,9 +393,9 @@ steady copy's vcm.
      - ss
      - ff
    * - after a 1 us ramp (us)
-     - 5.4
-     - 6.2
-     - 4.8
+     - 5.5
+     - 6.1
+     - 4.9
    * - after a 1 ms ramp (us)
      - -76.0
      - 42.2
@@ -428,9 +442,9 @@ it as ``slow_reach_us``. One corner takes 10 to 14 s of CPU with
      - ss
      - ff
    * - startup.fast_ramp_us
-     - 4.14
-     - 4.74
-     - 3.54
+     - 4.19
+     - 4.78
+     - 3.59
    * - startup.slow_ramp_us
      - 0
      - 0
@@ -473,6 +487,58 @@ and ss, and at ff it comes up 43 us after the supply reaches 90 %.
 The bandgap raises the bias block's power at tt by 8.5 uW, from 60.2 uW.
 The channel draws 3.979 mW at tt (``function`` bench of the ``.ci/run`` of
 commit 7848e3a), against 4 mW.
+
+Loops
+~~~~~
+
+The ``stability`` bench breaks both loops in the whole channel at code 7 in
+normal mode, at the ties of ``go`` to ``gi`` and ``gbo`` to ``gbi``, with
+Middlebrook's double injection (``doc/loops.rst``). The schematic carries the
+wire loads of the Design section on ``gi``, ``gbi`` and ``vb``. The rows
+``bias_vr_stability`` and ``bias_reference_stability`` ask for 45 deg.
+
+.. list-table:: Bias loops, ``signoff sim signoff/etalif.toml stability --corner C``
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - V/R loop, gain at 1 kHz (dB)
+     - 53.1
+     - 48.9
+     - 53.3
+   * - V/R loop, unity gain (MHz)
+     - 3.29
+     - 2.83
+     - 3.88
+   * - V/R loop, phase margin (deg)
+     - 67.2
+     - 67.6
+     - 67.1
+   * - reference loop, gain at 1 kHz (dB)
+     - 36.7
+     - 35.2
+     - 36.5
+   * - reference loop, unity gain (MHz)
+     - 3.40
+     - 2.86
+     - 4.01
+   * - reference loop, phase margin (deg)
+     - 69.6
+     - 70.6
+     - 68.5
+
+At every crossing of 1.7 and 1.9 V with -40 and 85 C on tt, ss and ff the V/R
+loop keeps 65.7 to 68.8 deg and the reference loop 66.5 to 72.5 deg
+(``signoff sim signoff/etalif.toml stability --corner tt,ss,ff --at
+temp=-40,85 --at vdd=1.7,1.9``). At ss and 1.9 V that bench stops at the
+transconductor loops on node 3 (``doc/loops.rst``, Return ratio), so the two
+crossings there come from a deck of
+the bias block alone with the same loads and breaks, which gives 67.1 and
+68.4 deg (V/R) and 70.1 and 72.3 deg (reference) and agrees with the channel
+to 0.01 deg at tt. That deck and a transient with a 200 nA, 20 ns pulse into
+``go`` at tt, which no longer rings, were not kept.
 
 Enables and test mode
 ~~~~~~~~~~~~~~~~~~~~~
@@ -563,14 +629,7 @@ Not run
   millivolt of offset moves vcm by about 8 mV. The spread of that offset
   has not been simulated.
 - The bias's own figures inside the channel: the channel benches run with
-  it, but they print the channel's figures, not the bias block's.
+  it, but of the bias block's own figures they print only its two loop
+  margins (Loops).
 - The enable edges of the full channel: the deck loads only ``en0`` and
   ``enb0``, with lumped gates and wire.
-- The loop stability of the V/R core was checked only by a 0.2 uA step into
-  ``g`` in the prototype at ss and -40 C, which settled within 0.5 us with an
-  undershoot below 1 mV, and by the start-up transients.
-- The loop of the common-mode reference was checked only by a 20 nA step into
-  ``gb`` in a prototype of the same sizes, at ss (1.7 V, -40 C), ff (1.9 V,
-  85 C) and both crossings of the passives. ``ea`` overshot by at most 4 %,
-  and vcm settled to within 10 % of its step in 2.7 to 4.2 us without
-  overshoot, set by RCA + RCB and CV1. The deck was not kept.

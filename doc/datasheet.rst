@@ -96,6 +96,8 @@ edge predicted from the count, error          at most 5     0.04    0.04    1.08
 phase margin, transconductor CM loops         at least 45   83.7    84.4    85.5    deg      extracted core  met
 phase margin, IF amplifier buffer loop        at least 45   75.1    76.1    76.9    deg      extracted core  met
 phase margin, IF amplifier CM loop            at least 45   120.6   122.8   125.6   deg      extracted core  met
+phase margin, bias V/R loop                   at least 45   67.1    67.2    67.6    deg      extracted core  met
+phase margin, bias reference loop             at least 45   68.5    69.6    70.6    deg      extracted core  met
 bias start-up, 1 us supply ramp               at most 10    3.54    4.14    4.74    us       schematic       met
 bias start-up, 1 ms supply ramp               at most 10    0       0       0       us       schematic       met
 counter bench failures                        0                     0                        RTL             met

@@ -280,3 +280,9 @@ Where a run is named, the figure comes from ``signoff run`` on
      - Follower sources on their own gate line, output mirror trimmed in half
        steps, load lengths by driven node.
      - ``noise_hot_low_supply`` and ``noise_hot_high_supply`` rows.
+   * - R14
+     - The bias V/R loop had 5 to 9 deg of margin, and with 20 fF on ``vb`` it
+       rang without end.
+     - serious
+     - CG of 5 pF, and wire loads on ``g`` and ``vb``.
+     - ``bias_vr_stability`` and ``bias_reference_stability`` rows.

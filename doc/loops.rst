@@ -29,6 +29,11 @@ A node held by the other closed loop shows no crossover of its own, so we
 judge the two loops of a shared node together. The buffer loop is judged on
 its own.
 
+The bias block closes two more loops through the channel's ties: its V/R
+loop, from the OTA output ``go`` to the PMOS gate line ``gi`` (``biasg``), and
+its common-mode reference loop, from ``gbo`` to ``gbi`` (``biasgb``). Each is
+judged on its own.
+
 Testbench
 ---------
 
@@ -94,58 +99,66 @@ Where the gain falls through unity more than once, the worst margin is
 taken.
 
 The phase window is wider than ±90 deg on the negative side because of node
-3 at ff. There the return ratio at 1 kHz is 62 dB at −105.5 deg, and its phase
-rises toward −90 deg above that (−95 deg at 3 kHz in the same run). This is
-the shape of −K/(1 − s/p) with p below 1 kHz. With both node-3 loops open the
-node's common mode has a real right-half-plane pole, and the closed loop
-cancels it by encircling −1 once counterclockwise. The margin at the 1.3 MHz
-crossover is not affected.
+3. With both node-3 loops open the node's common mode has a real
+right-half-plane pole p, so the return ratio has the shape −K/(1 − s/p), and
+the closed loop cancels the pole by encircling −1 once counterclockwise. Its
+phase at 1 kHz lies between −180 and −90 deg and depends on how far p sits
+below 1 kHz. The margin at the crossover near 1 MHz is not affected. With the
+load lengths by driven node (``doc/gm_cell.rst``) node 3 reads −148 deg at ss
+and −147 deg at ff at 1 kHz, 2 to 3 deg inside the window, and −91 deg at tt.
+At ss and 1.9 V it reads −154 to −158 deg, so the testbench stops there. The
+circuit before the load lengths (commit fd461b9) also read −154 deg at ss,
+1.9 V and −40 C. Neither crossing is a row, and the item stands in
+``signoff/pending``.
 
 Results
 -------
 
 Phase margin and unity-gain frequency of every break, made by
-``signoff sim signoff/etalif.toml stability --corner tt`` and the same
-command with ``--corner ss`` and ``--corner ff`` (schematic netlists):
+``signoff sim signoff/etalif.toml stability --corner tt,ss,ff -j 3`` on the
+circuit of commit 7848e3a with the bias block's compensation of the bias
+note (extracted L2 core):
 
-=========  ======  ======  ======  ======  ======  ======  ======  ======  ======
-break      phase margin (deg)      unity gain (MHz)        gain at 1 kHz (dB)
----------  ----------------------  ----------------------  ----------------------
-\          tt      ss      ff      tt      ss      ff      tt      ss      ff
-=========  ======  ======  ======  ======  ======  ======  ======  ======  ======
-buffer     76.8    75.1    78.1    26.8    28.3    26.5    32.7    34.3    30.8
-node 1     121.0   116.8   124.4   1.78    1.37    2.34    34.9    34.8    34.3
-X2         87.7    87.6    88.4    1.05    0.85    1.32    54.3    55.5    55.0
-node 3     89.7    88.9    91.8    1.05    0.85    1.33    59.9    58.7    62.2
-X4         88.7    88.3    90.1    1.04    0.85    1.32    57.3    57.4    60.9
-node 5     84.6    85.7    83.9    0.93    0.77    1.15    28.7    28.0    28.8
-=========  ======  ======  ======  ======  ======  ======  ======  ======  ======
+==============  ======  ======  ======  ======  ======  ======  ======  ======  ======
+break           phase margin (deg)      unity gain (MHz)        gain at 1 kHz (dB)
+--------------  ----------------------  ----------------------  ----------------------
+\               tt      ss      ff      tt      ss      ff      tt      ss      ff
+==============  ======  ======  ======  ======  ======  ======  ======  ======  ======
+buffer          76.1    75.1    76.9    22.7    22.7    24.0    30.4    31.4    29.2
+node 1          122.8   120.6   125.6   1.59    1.28    2.08    34.8    35.0    34.6
+X2              87.5    87.8    88.4    0.92    0.75    1.14    55.2    57.5    58.1
+node 3          89.6    89.7    92.4    0.97    0.80    1.22    59.9    52.6    56.5
+X4              89.0    89.1    91.1    1.04    0.85    1.32    59.4    55.3    60.1
+node 5          84.4    85.5    83.7    0.92    0.75    1.13    28.7    27.8    28.7
+bias V/R        67.2    67.6    67.1    3.29    2.83    3.88    53.1    48.9    53.3
+bias reference  69.6    70.6    68.5    3.40    2.86    4.01    36.7    35.2    36.5
+==============  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
 The printed figures are ``pm_BREAK_deg``, ``unity_BREAK_mhz``,
 ``gain_BREAK_db`` and ``phase_BREAK_deg`` (the phase at 1 kHz), with BREAK one
-of ``buffer``, ``node1``, ``x2``, ``node3``, ``x4`` and ``node5``. The three
-rows of the specification take:
+of ``buffer``, ``node1``, ``x2``, ``node3``, ``x4``, ``node5``, ``bias_vr``
+and ``bias_reference``. The rows take:
 
-======================  ==========================================  ======  ======  ======
-figure                  from                                        tt      ss      ff
-======================  ==========================================  ======  ======  ======
-``gm_cmfb_pm_deg``      lowest of node 1, X2, node 3, X4, node 5    84.6    85.7    83.9
-``ifa_loop_pm_deg``     buffer                                      76.8    75.1    78.1
-``ifa_cm_pm_deg``       node 1                                      121.0   116.8   124.4
-======================  ==========================================  ======  ======  ======
+==========================  ==========================================  ======  ======  ======
+figure                      from                                        tt      ss      ff
+==========================  ==========================================  ======  ======  ======
+``gm_cmfb_pm_deg``          lowest of node 1, X2, node 3, X4, node 5    84.4    85.5    83.7
+``ifa_loop_pm_deg``         buffer                                      76.1    75.1    76.9
+``ifa_cm_pm_deg``           node 1                                      122.8   120.6   125.6
+``bias_vr_pm_deg``          bias V/R                                    67.2    67.6    67.1
+``bias_reference_pm_deg``   bias reference                              69.6    70.6    68.5
+==========================  ==========================================  ======  ======  ======
 
 Every break meets 45 deg at every corner, and node 5 has the lowest
 transconductor margin at all three.
 
-The isolated copies that this testbench replaces gave 82.6, 84.1 and 81.4
+The isolated copies that this testbench replaced gave 82.6, 84.1 and 81.4
 deg for a transconductor loop on a copy of node 5, 76.8, 75.1 and 78.1 deg
 for the buffer loop and 59.1, 60.7 and 58.3 deg for the IF amplifier's
 common-mode loop (tt, ss, ff).
 
-- The buffer loop is local to the IF amplifier and reads the same as before.
-- The lowest transconductor margin (node 5) is 1.6 to 2.5 deg above that of
-  the isolated copy, and X2, node 3 and X4 sit near 90 deg.
-- On node 1 the crossover (1.4 to 2.3 MHz) is set by the transconductor's
+- The buffer loop is local to the IF amplifier.
+- On node 1 the crossover (1.3 to 2.1 MHz) is set by the transconductor's
   loop, and the joint return ratio falls through unity only once. The IF
   amplifier's own crossover near 20 MHz, which limited the isolated copy to
   58 to 61 deg, does not appear in the channel. There node 1 also carries
@@ -157,7 +170,9 @@ Load-current split
 
 For each cell on a shared node the testbench prints how far the current of
 its loads departs from the current of its own tails, in percent of its tails,
-at the channel's operating point (``split_NODE_CELL_pct``). For the IF
+at the channel's operating point (``split_NODE_CELL_pct``). The cells of the
+extracted L2 core are not probed. The figures below come from the schematic
+core, before the IF amplifier's slices and the load lengths. For the IF
 amplifier the loads are M5 and M14 and the tails are M4. A positive split
 means the cell's loads supply current that the other cell's tails take, so
 the two splits on a node have opposite signs.
@@ -177,7 +192,10 @@ node 5     L4 gm2b              +0.87   +0.86   +0.96
 node 5     load termination     -0.94   -0.93   -1.03
 =========  ===================  ======  ======  ======
 
-Every split is within 1.3 % of the cell's tail current.
+Every split is within 1.3 % of the cell's tail current. In the run above the
+probed cells give -1.3, +1.2 and -3.4 % for the IF amplifier on node 1 (tt,
+ss, ff), whose M4 now includes the trim slices, and within 1.2 % for the L4
+cells and the termination.
 
 Limits of this run
 ------------------
@@ -188,5 +206,5 @@ Limits of this run
   mismatch brings are not in these figures.
 - The buffer loop is broken in its differential mode only. Its common mode
   (both halves in phase) is not broken.
-- One run of the testbench (one operating point and 22 ac sweeps) takes 65
-  to 85 s of CPU on one thread.
+- One run of the testbench (one operating point and 26 ac sweeps) took 116
+  to 204 s of wall time on one thread in the run above, beside other jobs.

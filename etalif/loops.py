@@ -36,9 +36,12 @@ BREAKS = {
     "node3": [Port("ladder", "lg2b", 1), Port("l4", "lg2a", 1)],
     "x4": [Port("l4", "lg1a", 1), Port("l4", "lg1b", 1)],
     "node5": [Port("l4", "lg2b", 1), Port("ladder", "lgt", 1)],
+    "bias_vr": [Port("channel", "biasg", 1)],
+    "bias_reference": [Port("channel", "biasgb", 1)],
 }
 DIFFERENTIAL = ["buffer"]
 GM_BREAKS = ["node1", "x2", "node3", "x4", "node5"]
+BIAS_BREAKS = ["bias_vr", "bias_reference"]
 
 LEVELS = {
     "channel": "xdut",
@@ -330,6 +333,8 @@ def figures(gains):
         "gm_cmfb_pm_deg": min(found["pm_%s_deg" % loop] for loop in GM_BREAKS),
         "ifa_loop_pm_deg": found["pm_buffer_deg"],
         "ifa_cm_pm_deg": found["pm_node1_deg"],
+        "bias_vr_pm_deg": found["pm_bias_vr_deg"],
+        "bias_reference_pm_deg": found["pm_bias_reference_deg"],
     } | found
 
 

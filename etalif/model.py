@@ -98,7 +98,7 @@ def bias_deck(code):
 vdd vdd 0 {{vdd}}
 {pins}
 vtest test 0 0
-xbias vdd 0 trim0 trim1 trim2 trim3 test vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_bias
+xbias vdd 0 trim0 trim1 trim2 trim3 test vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 bg bg bgb bgb etalif_bias
 
 .control
 op

@@ -50,6 +50,12 @@ def test_l2_core_loops_break_on_its_ports_in_the_ladder():
         assert " %s_return %s " % (net, net) in core[0]
 
 
+def test_bias_loops_break_on_the_channel_ties():
+    channel = loops.copy_texts(*product_texts())["loops_channel.sp"]
+    bias = re.findall(r"^xbias .*$", channel, re.M)
+    assert len(bias) == 1 and bias[0].endswith(" biasg_return biasg biasgb_return biasgb etalif_bias")
+
+
 def test_copy_leaves_the_product_files_alone():
     before = product_texts()
     loops.copy_texts(*before)
@@ -102,7 +108,7 @@ def test_moved_level_raises(index, line, changed):
 def test_each_run_turns_on_only_its_own_sources():
     lines = loops.control_lines("loops")
     sweeps = [index for index, line in enumerate(lines) if line.startswith("ac ")]
-    assert len(sweeps) == 2 + 4 * len(loops.GM_BREAKS)
+    assert len(sweeps) == 2 + 4 * len(loops.GM_BREAKS) + 2 * len(loops.BIAS_BREAKS)
     assert lines.index("alter @vtone1[acmag]=0") < sweeps[0]
     on = set()
     for line in lines:
@@ -311,6 +317,8 @@ def test_headline_takes_the_weakest_transconductor_break(weak):
     assert found["gm_cmfb_pm_deg"] < found["pm_node3_deg"] - 20
     assert found["ifa_loop_pm_deg"] == found["pm_buffer_deg"]
     assert found["ifa_cm_pm_deg"] == found["pm_node1_deg"]
+    assert found["bias_vr_pm_deg"] == found["pm_bias_vr_deg"]
+    assert found["bias_reference_pm_deg"] == found["pm_bias_reference_deg"]
 
 
 def test_headline_fails_on_a_missing_break():

@@ -61,7 +61,7 @@ C {lab_wire.sym} 220 70 0 0 {name=w3 lab=nr}
 C {lab_wire.sym} 540 -100 0 0 {name=w4 lab=ns}
 C {lab_wire.sym} 1340 -120 0 0 {name=w5 lab=va}
 C {lab_wire.sym} 1100 -100 0 0 {name=w6 lab=vb}
-C {lab_wire.sym} 1500 -280 0 0 {name=w7 lab=g}
+C {lab_wire.sym} 1500 -280 0 0 {name=w7 lab=go}
 C {lab_wire.sym} 1300 -140 0 0 {name=w8 lab=dl}
 C {lab_wire.sym} 1340 60 0 0 {name=w9 lab=tl}
 C {lab_wire.sym} 1840 -100 0 0 {name=w10 lab=sv}
@@ -147,9 +147,9 @@ C {lab_pin.sym} 1340 150 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1340 120 0 0 {name=l32 lab=vss}
 T {half of MN1: 2.5 uA tail,
 biased from the constant-gm core} 1360 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -160 0 0 {name=CG model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -160 0 0 {name=CG model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 -130 0 0 {name=l33 lab=vdd}
-T {dominant pole of the V/R loop} 1580 -170 0 0 0.15 0.15 {}
+T {dominant pole of the V/R loop: 5 pF puts its crossover near 3 MHz, below the pole that RV and the gate of MA1 make at vb} 1580 -170 0 0 0.15 0.15 {}
 N 1220 -170 1220 -140 {}
 N 1220 -140 1220 -30 {}
 N 1180 -200 1180 -140 {}
@@ -163,7 +163,6 @@ N 1420 -100 1500 -100 {}
 N 1500 -100 1500 -190 {}
 N 1500 -190 1500 -280 {}
 N 1500 -190 1560 -190 {}
-N 980 -280 1500 -280 {lab=g}
 N 1500 -280 1920 -280 {}
 N 1220 30 1220 60 {}
 N 1220 60 1340 60 {lab=tl}
@@ -213,7 +212,6 @@ C {devices/capa.sym} 2400 -60 0 0 {name=CW1 m=1 value=100f footprint=1206 device
 C {lab_pin.sym} 2400 -30 0 0 {name=l47 lab=vss}
 T {vbn to the nine cells} 2420 -40 0 0 0.15 0.15 {}
 N 2080 -280 2080 -200 {}
-N 1920 -280 2080 -280 {}
 N 2120 -170 2120 -100 {}
 N 2120 -100 2220 -100 {}
 N 2220 -100 2320 -100 {}
@@ -233,7 +231,7 @@ each 1 um of RCA adds 2.3 mV to vcm.} 2480 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -200 0 0 {name=MCM L=4 W=8 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -230 0 0 {name=l48 lab=vdd}
 C {lab_pin.sym} 2520 -200 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 2480 -200 0 0 {name=l200 lab=gb}
+C {lab_pin.sym} 2480 -200 0 0 {name=l200 lab=gbi}
 T {1:1 with MG1, MG2} 2540 -190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2520 -60 0 0 {name=RCA W=0.35 L=17.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 -60 0 0 {name=l50 lab=vss}
@@ -303,7 +301,6 @@ N 3080 -200 3080 -270 {}
 N 3080 -270 3280 -270 {}
 N 3280 -270 3280 -200 {}
 N 3280 -270 3560 -270 {}
-N 3560 -270 3560 -100 {}
 N 3560 -100 3600 -100 {}
 N 3600 -100 3720 -100 {}
 N 3120 -170 3120 -60 {}
@@ -315,7 +312,7 @@ N 3320 -170 3320 -60 {}
 N 3320 -60 3320 70 {}
 N 3320 -60 3420 -60 {}
 N 3420 -60 3420 10 {}
-C {lab_wire.sym} 3560 -100 0 0 {name=w20 lab=gb}
+C {lab_wire.sym} 3560 -100 0 0 {name=w20 lab=gbo}
 C {lab_wire.sym} 3040 -60 0 0 {name=w21 lab=eb}
 C {lab_wire.sym} 3120 70 0 0 {name=w22 lab=eq}
 C {lab_wire.sym} 3420 -60 0 0 {name=w23 lab=ea}
@@ -379,7 +376,7 @@ C {lab_pin.sym} 4120 0 0 1 {name=l231 lab=vss}
 T {sensed on vcm, which sits
 well above a V_GS once up} 4000 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 0 0 0 {name=MSG3 L=1 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4320 -30 0 1 {name=l232 lab=gb}
+C {lab_pin.sym} 4320 -30 0 1 {name=l232 lab=gbo}
 C {lab_pin.sym} 4320 30 0 0 {name=l233 lab=vss}
 C {lab_pin.sym} 4320 0 0 1 {name=l234 lab=vss}
 T {as MS3} 4340 40 0 0 0.15 0.15 {}
@@ -558,3 +555,24 @@ C {opin.sym} 900 1700 0 0 {name=p14 lab=vbnt}
 T {SUPPLIES} 1700 1540 0 0 0.4 0.4 {}
 C {iopin.sym} 1700 1600 0 0 {name=p0 lab=vdd}
 C {iopin.sym} 1700 1640 0 0 {name=p1 lab=vss}
+C {lab_pin.sym} 980 -280 0 0 {name=l235 lab=gi}
+C {lab_pin.sym} 2080 -280 0 1 {name=l236 lab=gi}
+C {lab_pin.sym} 3560 -270 0 1 {name=l237 lab=gbi}
+T {LOOP BREAKS} 1700 1760 0 0 0.3 0.3 {}
+T {The parent ties go to gi and gbo to gbi, so a testbench can break the V/R and reference loops.} 1700 1800 0 0 0.15 0.15 {}
+C {opin.sym} 1760 1860 0 0 {name=p27 lab=go}
+C {ipin.sym} 1700 1860 0 0 {name=p28 lab=gi}
+C {opin.sym} 1760 1900 0 0 {name=p29 lab=gbo}
+C {ipin.sym} 1700 1900 0 0 {name=p30 lab=gbi}
+C {devices/capa.sym} 1240 -440 0 0 {name=CW3 m=1 value=40f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 1240 -470 0 0 {name=l238 lab=gi}
+C {lab_pin.sym} 1240 -410 0 0 {name=l239 lab=vss}
+T {gi to MV3, MV4 and MBV} 1260 -450 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1160 60 0 0 {name=CW4 m=1 value=20f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 1160 30 0 0 {name=l240 lab=vb}
+C {lab_pin.sym} 1160 90 0 0 {name=l241 lab=vss}
+T {vb from RV to MA1} 1180 50 0 0 0.15 0.15 {}
+C {devices/capa.sym} 3440 -350 0 0 {name=CW5 m=1 value=40f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 3440 -380 0 0 {name=l242 lab=gbi}
+C {lab_pin.sym} 3440 -320 0 0 {name=l243 lab=vss}
+T {gbi to MG1, MG2 and MCM} 3460 -360 0 0 0.15 0.15 {}

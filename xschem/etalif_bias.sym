@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -220 130 -220 {}
-L 4 -130 60 130 60 {}
-L 4 -130 -220 -130 60 {}
-L 4 130 -220 130 60 {}
+L 4 -130 100 130 100 {}
+L 4 -130 -220 -130 100 {}
+L 4 130 -220 130 100 {}
 T {@symname} -60 -250 0 0 0.3 0.3 {}
 T {@name} 140 -250 0 0 0.2 0.2 {}
 B 5 -152.5 -202.5 -147.5 -197.5 {name=vdd dir=inout}
@@ -70,3 +70,15 @@ T {enb2} 125 16 0 1 0.15 0.15 {}
 B 5 147.5 37.5 152.5 42.5 {name=enb3 dir=out}
 L 4 130 40 150 40 {}
 T {enb3} 125 36 0 1 0.15 0.15 {}
+B 5 147.5 57.5 152.5 62.5 {name=go dir=out}
+L 4 130 60 150 60 {}
+T {go} 125 56 0 1 0.15 0.15 {}
+B 5 -152.5 57.5 -147.5 62.5 {name=gi dir=in}
+L 4 -150 60 -130 60 {}
+T {gi} -125 56 0 0 0.15 0.15 {}
+B 5 147.5 77.5 152.5 82.5 {name=gbo dir=out}
+L 4 130 80 150 80 {}
+T {gbo} 125 76 0 1 0.15 0.15 {}
+B 5 -152.5 77.5 -147.5 82.5 {name=gbi dir=in}
+L 4 -150 80 -130 80 {}
+T {gbi} -125 76 0 0 0.15 0.15 {}

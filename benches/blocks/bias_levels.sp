@@ -3,7 +3,7 @@ etalif_bias common-mode levels vcm and vcmi against supply and temperature
 .include build/netlist/etalif_bias.spice
 
 vsupply vdd 0 {vdd}
-xbias vdd 0 0 0 0 0 0 vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_bias
+xbias vdd 0 0 0 0 0 0 vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 bg bg bgb bgb etalif_bias
 
 * Two 100 kohm input bias resistors hang on vcmi; with the mixer floating they carry no current.
 .control

@@ -14,15 +14,15 @@ ccmi vcmi 0 0.5p
 * REFERENCE
 * A steady instance gives the 27 C current of this process.
 vsupply vdd 0 {vdd}
-xref vdd 0 0 0 0 0 0 vcmr vcmir vbnr tr e0r e1r e2r e3r eb0r eb1r eb2r eb3r etalif_bias
+xref vdd 0 0 0 0 0 0 vcmr vcmir vbnr tr e0r e1r e2r e3r eb0r eb1r eb2r eb3r bg_ref bg_ref bgb_ref bgb_ref etalif_bias
 btemper tsense 0 v=temper
 
 * RAMPS
 vfast vddf 0 pwl(0 0 1u {vdd})
-xfast vddf 0 0 0 0 0 0 vcmf vcmif vbnf tf e0f e1f e2f e3f eb0f eb1f eb2f eb3f etalif_bias
+xfast vddf 0 0 0 0 0 0 vcmf vcmif vbnf tf e0f e1f e2f e3f eb0f eb1f eb2f eb3f bg_fast bg_fast bgb_fast bgb_fast etalif_bias
 xfastload vbnf vcmf vcmif biasload
 vslow vdds 0 pwl(0 0 1m {vdd})
-xslow vdds 0 0 0 0 0 0 vcms vcmis vbns ts e0s e1s e2s e3s eb0s eb1s eb2s eb3s etalif_bias
+xslow vdds 0 0 0 0 0 0 vcms vcmis vbns ts e0s e1s e2s e3s eb0s eb1s eb2s eb3s bg_slow bg_slow bgb_slow bgb_slow etalif_bias
 xslowload vbns vcms vcmis biasload
 
 .save v(vdd) v(tsense) v(vddf) v(vdds) v(vbnf) v(vbns) v(vcmf) v(vcms) v(vcmr)

@@ -18,7 +18,7 @@ vtrim1 trim1 0 {vdd}
 vtrim2 trim2 0 {vdd}
 vtrim3 trim3 0 0
 vtest test 0 0
-xbias vdd 0 trim0 trim1 trim2 trim3 test vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_bias
+xbias vdd 0 trim0 trim1 trim2 trim3 test vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 bg bg bgb bgb etalif_bias
 xloaden0 en0 vdd enableload
 xloadenb0 enb0 vdd enableload
 

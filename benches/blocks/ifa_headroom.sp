@@ -6,7 +6,7 @@
 * SUPPLY AND BIAS
 * the bias block at code 7 with test low, its reference loaded by this cell alone
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd vdd vdd 0 0 vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_bias
+Xbias vdd 0 vdd vdd vdd 0 0 vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 bg bg bgb bgb etalif_bias
 
 * SOURCE AND LOAD
 * 0.1 V at the input is the two-tone peak. The 11 kohm load (10 kohm in the ladder) lifts the output

@@ -7,7 +7,7 @@
 * SUPPLY AND BIAS
 * the bias block at code 7 with test low, its reference loaded by this cell alone
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd vdd vdd 0 0 vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_bias
+Xbias vdd 0 vdd vdd vdd 0 0 vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 bg bg bgb bgb etalif_bias
 
 * SOURCE AND LOAD
 * the ladder in its passband looks like its 10 kohm termination, with two transconductor inputs per side

@@ -10,7 +10,7 @@ Vdd vdd 0 {vdd}
 * node 1 carries the ladder's C1 and two transconductor inputs, and every copy has its own bias block
 * at code 7 with test low
 .subckt bench_ifa vdd cmo cmi fbpo fbpi fbno fbni
-Xbias vdd 0 vdd vdd vdd 0 0 vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_bias
+Xbias vdd 0 vdd vdd vdd 0 0 vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 bg bg bgb bgb etalif_bias
 Rsp ep inp 200
 Rsn en inn 200
 Vemf ep en 0

@@ -7,7 +7,7 @@ etalif_testosc in normal mode: test low while node 5 carries a 3 MHz signal
 * The bias block at code 7 has a supply of its own, so idd is the test cells' alone.
 vsupply vdd 0 {vdd}
 vbias vbias 0 {vdd}
-xbias vbias 0 vbias vbias vbias 0 0 vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_bias
+xbias vbias 0 vbias vbias vbias 0 0 vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 bg bg bgb bgb etalif_bias
 
 * NODE 5 SIGNAL
 * 0.3 V peak differential, above the test-mode amplitude

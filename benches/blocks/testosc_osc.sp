@@ -14,7 +14,7 @@ etalif_testosc start-up, amplitude, frequency and duty cycle on an LC resonator 
 * The bias block at code 7 has a supply of its own, so idd is the test cells' alone.
 vsupply vdd 0 {vdd}
 vbias vbias 0 {vdd}
-xbias vbias 0 vbias vbias vbias 0 0 vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_bias
+xbias vbias 0 vbias vbias vbias 0 0 vcm vcmi vbn vbnt en0 en1 en2 en3 enb0 enb1 enb2 enb3 bg bg bgb bgb etalif_bias
 
 * RESONATOR
 * Half inductors and half loss resistors to a centre at the bias block's vcm, buffered because it

@@ -55,6 +55,8 @@ and 103.1 CPU-minutes, with two block decks running beside it at the lowest prio
 | phase margin, transconductor common-mode loops in the channel (deg) | at least 45 | 84.4 | 85.5 | 83.7 | stability | extracted core | met |
 | phase margin, IF amplifier buffer loop (deg) | at least 45 | 76.1 | 75.1 | 76.9 | stability | extracted core | met |
 | phase margin, node 1 (IF amplifier common-mode loop with L2 gm2a) (deg) | at least 45 | 122.8 | 120.6 | 125.6 | stability | extracted core | met |
+| phase margin, bias V/R loop (deg) | at least 45 | 67.2 | 67.6 | 67.1 | stability | extracted core | met |
+| phase margin, bias common-mode reference loop (deg) | at least 45 | 69.6 | 70.6 | 68.5 | stability | extracted core | met |
 | bias start-up, 1 us / 1 ms supply ramp (us) | at most 10 | 4.14 / 0 | 4.74 / 0 | 3.54 / 0 | startup | schematic | met |
 | model against transistors, -3 dB edge (%) | at most 3 | 1.26 | 2.12 | 0.14 | model | model and extracted core | met |
 | peak SFDR in 2 MHz, on the model (dB) | stretch, 56 | 58.3 | 59.0 | 58.0 | model | model | met |
