@@ -59,7 +59,7 @@ and capacitors high) and ff (1.9 V, 85 C, resistors and capacitors low).
 Performance
 -----------
 
-The figures come from one ``.ci/run`` on a clean clone of commit 7848e3a
+The figures come from one ``.ci/run`` on a clean clone of commit 6e94d66
 (``signoff run signoff/etalif.toml -j 8``, its ``spec/values.csv``). The
 typical figure is the tt corner, and the minimum and maximum are taken over
 tt, ss and ff. The netlist column says what was simulated:
@@ -88,17 +88,17 @@ input-referred noise at 1 MHz, stretch        at most 12    14.04   15.91   17.5
 IM3, 2 x 50 mV at 1.9 and 2.1 MHz             at most -40   -42.81  -42.81  -40.86  dBc      extracted core  met         
 IM3, tt and ff at -40 C                       at most -40   -43.48          -42.87  dBc      extracted core  met
 IM3, ss and ff at 1.7 V and 85 C              at most -40   -42.00          -37.90  dBc      extracted core  missed at ff
-passband gain at 1 MHz                        8 to 12       9.54    9.58    9.62    dB       extracted core  met
-passband gain at 1 MHz, tt                    9 to 11               9.58            dB       extracted core  met
+passband gain at 1 MHz, code 7                8 to 12       9.54    9.58    9.62    dB       extracted core  met
+passband gain at 1 MHz, code 7, tt            9 to 11               9.58            dB       extracted core  met
 supply power, normal mode, tt                 at most 4             3.98            mW       extracted core  met
 test-mode start-up                            at most 20    4.4     5.4     6.4     us       extracted core  met
-edge predicted from the count, error          at most 5     0.04    0.04    1.08    %        extracted core  met
+edge predicted from the count, error          at most 5     0.04    0.04    1.97    %        extracted core  met
 phase margin, transconductor CM loops         at least 45   83.7    84.4    85.5    deg      extracted core  met
 phase margin, IF amplifier buffer loop        at least 45   75.1    76.1    76.9    deg      extracted core  met
 phase margin, IF amplifier CM loop            at least 45   120.6   122.8   125.6   deg      extracted core  met
 phase margin, bias V/R loop                   at least 45   67.1    67.2    67.6    deg      extracted core  met
 phase margin, bias reference loop             at least 45   68.5    69.6    70.6    deg      extracted core  met
-bias start-up, 1 us supply ramp               at most 10    3.54    4.14    4.74    us       schematic       met
+bias start-up, 1 us supply ramp               at most 10    3.59    4.19    4.78    us       schematic       met
 bias start-up, 1 ms supply ramp               at most 10    0       0       0       us       schematic       met
 counter bench failures                        0                     0                        RTL             met
 counter unknown outputs after reset           0                     0                        RTL             met
@@ -108,6 +108,13 @@ counter router violations                     0                     0           
 model against transistors, -3 dB edge         at most 3     0.14    1.26    2.12    %        model           met               
 peak SFDR in 2 MHz, stretch                   at least 56   58.03   58.31   58.99   dB       model           met               
 ============================================  ============  ======  ======  ======  =======  ==============  ==================
+
+The gain rows are at code 7. A trimmed part's gain moves with its code,
+because the load termination follows the trim in full, the IF amplifier's
+output mirror in half steps and R2 not at all. At the codes that the trim
+procedure picked in the same run, the trim bench's noise runs give a gain of
+9.58, 9.53 and 9.67 dB at tt, ss and ff at 1 MHz, and 9.37 to 9.60 dB at
+85 C on both supply ends.
 
 One binding row misses its limit in this run: IM3 at ff with 1.7 V and 85 C
 (-37.9 dBc). It stands in ``signoff/pending``, and
@@ -181,9 +188,10 @@ Curves
 ------
 
 The curves are made by ``doc/plots.py`` (``make plots``) from two runs: the
-sign-off run named above, on a clean clone of commit 7848e3a, and ``make
-datasheet`` (``benches/datasheet.py``, at tt, on the same extracted core) in
-a working copy whose circuits are those of that commit. We made the pictures
+sign-off run of a clean clone of commit 7848e3a, which differs from the one
+named above only in the bias block's V/R compensation, and ``make datasheet``
+(``benches/datasheet.py``, at tt, on the same extracted core) in a working
+copy whose circuits are those of that commit. We made the pictures
 with ``python3 doc/plots.py --signoff DIR --datasheet RUN --commit 7848e3a``,
 with ``DIR`` the sign-off run's ``build/signoff/etalif/spec`` and ``RUN`` the
 datasheet run's ``build/datasheet/spec/datasheet/tt``.

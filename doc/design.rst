@@ -38,9 +38,10 @@ With a fixed IF amplifier the fast corner's trimmed gain was near 11 dB,
 12 % above these peaks, and the headroom rule below keeps that 12 %. The IF
 amplifier's output mirror now follows half of each trim step, which holds the
 trimmed gain between 9.4 and 9.7 dB at the corners and at 85 C (the trim
-bench's noise runs in the ``.ci/run`` of commit 7848e3a). The gyrators use unequal transconductances: r = gm2/gm1 is 1.081 for L2 and
-0.702 for L4, which gives the internal node X the same peak as the larger
-ladder node it joins.
+bench's noise runs in the ``.ci/run`` of commit 6e94d66). The gyrators use
+unequal transconductances: r = gm2/gm1 is 1.081 for L2 and 0.702 for L4,
+which gives the internal node X the same peak as the larger ladder node it
+joins.
 
 Termination
 -----------
@@ -175,7 +176,7 @@ Noise breakdown
 The ``trim`` bench lists every device's share of the output noise at 1 MHz
 from the .noise device listing and refers it to the input. The groups below
 are power sums over that listing, from the ``.ci/run`` on a clean clone of
-commit 7848e3a (trimmed code, nV/rtHz). The L2 core is an extraction, whose
+commit 6e94d66 (trimmed code, nV/rtHz). The L2 core is an extraction, whose
 devices carry no names by role, so it is one group.
 
 ====================================  =======  =======  =======  =======  =======  =======
@@ -201,7 +202,7 @@ their noise is common mode. ``doc/failures/noise.rst`` has the history.
 Results
 -------
 
-A sign-off run on a clean clone (``.ci/run`` on commit 7848e3a), with the
+A sign-off run on a clean clone (``.ci/run`` on commit 6e94d66), with the
 channel on the extracted L2 core and the bandgap common mode, gave at tt, ss
 and ff: the edge after trim at 2.95, 3.03 and 2.95 MHz (2.95 to 2.97 MHz in
 five mismatch samples, 2.82 and 2.93 MHz at 1.7 V and 85 C on ss and ff),
@@ -210,7 +211,7 @@ ff, both supplies), IM3 at -42.8, -41.5 and -40.9 dBc, and 3.98 mW at tt. IM3
 at ff, 1.7 V and 85 C misses its row (-37.9 dBc). The README's table has every
 figure.
 
-The same run took 18.0 minutes on eight cores and 103.1 CPU-minutes, with the
+The same run took 16.1 minutes on eight cores and 94.4 CPU-minutes, with the
 layout checks, the counter's flow and the model bench in it. Its 17 test-mode
 transients with the counter in d_cosim are still the longest runs, at about
 100 s each alone at tt, now that the reference clock is a digital source

@@ -7,9 +7,9 @@ are gyrators with unequal transconductances, sized for equal peak swing on every
 transconductor is a degenerated pair with a common tail and degenerated loads, biased by a blend of
 a V/R and a constant-gm current, with common-mode levels from a bandgap, and a 4-bit word switches
 binary slices of all of them together. The IF amplifier's output mirror follows half of each trim
-step, so that the trimmed gain stays between 9.4 and 9.7 dB over the corners. In test mode the last gyrator oscillates, a counter
-measures it against the 16.368 MHz reference clock, and a Python procedure turns the count into the
-trim word.
+step, so that the trimmed gain stays between 9.4 and 9.7 dB over the corners. In test mode the last
+gyrator oscillates, a counter measures it against the 16.368 MHz reference clock, and a Python
+procedure turns the count into the trim word.
 
 ```
  inp/inn --> IFA --> node1 -[L2 gyrator]- node3 -[L4 gyrator]- node5 --> outp/outn
@@ -24,15 +24,15 @@ The cells were rebuilt for dynamic range at Rt = 10 kohm (see `doc/design.rst`),
 core is drawn in Magic (`doc/gyr2_core.rst`). Rows that are not met stand in `signoff/pending` with
 their figures. The datasheet is `doc/datasheet.rst`.
 
-The figures below come from one `.ci/run` on a clean clone of commit 7848e3a (`signoff run` on
+The figures below come from one `.ci/run` on a clean clone of commit 6e94d66 (`signoff run` on
 `signoff/etalif.toml` and `signoff/etalif_gyr2.toml`, `-j 8`), at the three corners of the lock
 (tt 1.8 V 27 C; ss 1.7 V -40 C with resistors and capacitors high; ff 1.9 V 85 C with both low), with
 five mismatch samples for the edge. Every channel bench ran on the extracted L2 core (its layout,
 capacitance only, with each transistor's fingers joined) and on the schematics of every other cell.
 The startup bench runs the bias block's schematic alone, the model bench the Verilog-A model fitted
 to block runs, and the counter rows come from Icarus and the routed flow. `signoff sim
-signoff/etalif.toml BENCH --corner tt` repeats one corner. That run took 18.0 minutes on eight cores
-and 103.1 CPU-minutes, with two block decks running beside it at the lowest priority.
+signoff/etalif.toml BENCH --corner tt` repeats one corner. That run took 16.1 minutes on eight cores
+and 94.4 CPU-minutes, with nothing else running on the machine.
 
 | figure | limit | tt | ss | ff | bench | source | status |
 |---|---|---|---|---|---|---|---|
@@ -49,15 +49,15 @@ and 103.1 CPU-minutes, with two block decks running beside it at the lowest prio
 | IM3 at -40 C (dBc) | at most -40 | -42.9 | | -43.5 | im3 | extracted core | met |
 | IM3 at 1.7 V and 85 C (dBc) | at most -40 | | -42.0 | -37.9 | im3 | extracted core | open at ff |
 | test-mode start-up (us) | at most 20 | 5.4 | 6.4 | 4.4 | testmode | extracted core | met |
-| edge predicted from the count (%) | at most 5 | 0.04 | 0.86 | 1.08 | testmode | extracted core | met |
-| passband gain at 1 MHz (dB) | 9 to 11 at tt, 8 to 12 | 9.58 | 9.54 | 9.62 | function | extracted core | met |
+| edge predicted from the count (%) | at most 5 | 0.04 | 1.97 | 1.08 | testmode | extracted core | met |
+| passband gain at 1 MHz, code 7 (dB) | 9 to 11 at tt, 8 to 12 | 9.58 | 9.54 | 9.62 | function | extracted core | met |
 | supply power, normal mode (mW) | at most 4 at tt | 3.98 | | | function | extracted core | met |
 | phase margin, transconductor common-mode loops in the channel (deg) | at least 45 | 84.4 | 85.5 | 83.7 | stability | extracted core | met |
 | phase margin, IF amplifier buffer loop (deg) | at least 45 | 76.1 | 75.1 | 76.9 | stability | extracted core | met |
 | phase margin, node 1 (IF amplifier common-mode loop with L2 gm2a) (deg) | at least 45 | 122.8 | 120.6 | 125.6 | stability | extracted core | met |
 | phase margin, bias V/R loop (deg) | at least 45 | 67.2 | 67.6 | 67.1 | stability | extracted core | met |
 | phase margin, bias common-mode reference loop (deg) | at least 45 | 69.6 | 70.6 | 68.5 | stability | extracted core | met |
-| bias start-up, 1 us / 1 ms supply ramp (us) | at most 10 | 4.14 / 0 | 4.74 / 0 | 3.54 / 0 | startup | schematic | met |
+| bias start-up, 1 us / 1 ms supply ramp (us) | at most 10 | 4.19 / 0 | 4.78 / 0 | 3.59 / 0 | startup | schematic | met |
 | model against transistors, -3 dB edge (%) | at most 3 | 1.26 | 2.12 | 0.14 | model | model and extracted core | met |
 | peak SFDR in 2 MHz, on the model (dB) | stretch, 56 | 58.3 | 59.0 | 58.0 | model | model | met |
 | counter bench failures, unknown outputs after reset | 0 | 0, 0 | | | counter_rtl | RTL | met |
