@@ -16,8 +16,8 @@ TAIL_RATIO = 2.3            # tail current over the cell's own peak signal curre
 SWING_LIMIT = 0.20          # per side, V
 LOAD_PF = 0.3               # per output pin
 # per-side capacitance of the cells on a ladder node at code 7, pF (block runs at tt)
-CELL_INPUT_PF = 0.579
-CELL_OUTPUT_PF = 0.763      # with the 0.5 pF compensation capacitor to the load-gate line
+CELL_INPUT_PF = 0.548
+CELL_OUTPUT_PF = 0.706      # with the 0.5 pF compensation capacitor to the load-gate line
 IFA_OUTPUT_PF = 0.25
 TESTOSC_PF = 0.05
 # The calibration bench gave 2.953 MHz at tt and code 7 with the capacitors at 1.000 of their

@@ -9,9 +9,9 @@ WINDOW_SECONDS = WINDOW_CYCLES / CLOCK_HZ   # 15.64 us
 FULL_SCALE = 511
 COUNT_RANGE = (75, 165)
 
-RHO = 0.840             # normal-mode edge over oscillation frequency, code 7, typical corner, extracted L2 core
+RHO = 0.848             # normal-mode edge over oscillation frequency, code 7, typical corner, extracted L2 core
 TARGET_HZ = 3.0e6
-SLICE_EXPONENT = 1.115   # edge against enabled units, fitted over codes 0 to 15 at tt, extracted L2 core
+SLICE_EXPONENT = 1.108   # edge against enabled units, fitted over codes 0 to 15 at tt, extracted L2 core
 CORE_UNITS = 25
 NOMINAL_UNITS = 32      # code 7
 CODES = range(16)

@@ -229,7 +229,7 @@ proc gm::slice {n x0 wtail lres lload} {
     }
     set tail tail_$suffix
     set wres [grid [expr {0.25 * $wtail}]]
-    set wload [grid [expr {1.095 * $wtail}]]
+    set wload [grid [expr {0.82125 * $wtail}]]
     set banked [expr {$n <= 2}]
     set right $x0
 
@@ -250,13 +250,14 @@ proc gm::slice {n x0 wtail lres lload} {
     } else {
         set groups [list [list p [expr {$n / 2}]] [list n $n] [list p [expr {$n - $n / 2}]]]
     }
-    set x [expr {$x0 + 2.0}]
+    # 2.25 um in, so that the stubs of the 1.79 um stripe pitch keep clear of the resistors' pins
+    set x [expr {$x0 + 2.25}]
     set wells {}
     foreach group $groups {
         lassign $group side nf
         set out [expr {$side eq "p" ? "outn" : "outp"}]
         set source load_${suffix}_$side
-        set device [mos pfet $wload 2 $nf [expr {$x + [mos_width 2 $nf] / 2.0}] 2 \
+        set device [mos pfet $wload 1.5 $nf [expr {$x + [mos_width 1.5 $nf] / 2.0}] 2 \
                         [list $source $out $gate] 1]
         lassign $device - dx0 dx1 dy0 dy1
         set ty [expr {$dy1 + 0.55}]
@@ -264,12 +265,12 @@ proc gm::slice {n x0 wtail lres lload} {
         tap_stripes 2 [list $device] $source $ty
         lappend wells [list [expr {$dx0 - 0.6}] [expr {$dy0 - 0.5}] [expr {$dx1 + 0.6}] [expr {$ty + 0.5}]]
         if {[llength $wells] == 1} {
-            dummy 2 [expr {$dx0 - 1.4}] 2 $dy0 $dy1
+            dummy 2 [expr {$dx0 - 1.4}] 1.5 $dy0 $dy1
             lset wells 0 0 [expr {$dx0 - 2.8}]
         }
         set x [expr {$dx1 + 2.6}]
     }
-    dummy 2 [expr {$dx1 + 1.4}] 2 $dy0 $dy1
+    dummy 2 [expr {$dx1 + 1.4}] 1.5 $dy0 $dy1
     lset wells end 2 [expr {$dx1 + 2.8}]
     foreach well $wells {shape nwell 2 {*}$well}
     set right [expr {max($right, $dx1 + 3.0)}]
@@ -408,13 +409,19 @@ proc gm::amplifier {x0 lload} {
     tap_stripes 2 $devices vdd $ty
     shape nwell 2 [expr {$wx0 - 0.6}] [expr {$dy0 - 0.5}] [expr {$wx1 + 0.6}] [expr {$ty + 0.5}]
 
-    # replica diode, well on its source
+    # replica diode, well on its source: two single fingers about as wide as a load finger, apart, so
+    # that the cmo track is long enough for its stub at the 1.79 um stripe pitch
     set x [expr {$wx1 + 2.6}]
-    set device [mos pfet 7.65 2 2 [expr {$x + [mos_width 2 2] / 2.0}] 2 {replica cmo cmo} 1]
-    lassign $device - dx0 dx1 dy0 dy1
+    set replicas {}
+    foreach k {0 1} {
+        lappend replicas [mos pfet 5.74 1.5 1 [expr {$x + [mos_width 1.5 1] / 2.0}] 2 {replica cmo cmo} 1]
+        set x [expr {[lindex $replicas end 2] + 1.0}]
+    }
+    lassign [lindex $replicas 0] - dx0 - dy0 dy1
+    set dx1 [lindex $replicas end 2]
     set ty [expr {$dy1 + 0.55}]
     tap n 2 [expr {$dx0 + 0.1}] [expr {$dx1 - 0.1}] $ty
-    tap_stripes 2 [list $device] replica $ty
+    tap_stripes 2 $replicas replica $ty
     shape nwell 2 [expr {$dx0 - 0.6}] [expr {$dy0 - 0.5}] [expr {$dx1 + 0.6}] [expr {$ty + 0.5}]
     set right [expr {max($right, $dx1 + 1.5)}]
 

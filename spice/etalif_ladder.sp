@@ -7,8 +7,8 @@
 * SHUNT CAPACITOR
 * C5 is the prototype value less the cells' own capacitance on node 5 (make prototype).
 * C1 and C3 are drawn with the L2 core.
-xc5a n5p n5n sky130_fd_pr__cap_mim_m3_1 w=20.53 l=20.53
-xc5b n5n n5p sky130_fd_pr__cap_mim_m3_1 w=20.53 l=20.53
+xc5a n5p n5n sky130_fd_pr__cap_mim_m3_1 w=21.05 l=21.05
+xc5b n5n n5p sky130_fd_pr__cap_mim_m3_1 w=21.05 l=21.05
 
 * L2 CORE
 * The four cells' common-mode loops close here, outside the drawn leaf.
@@ -20,7 +20,7 @@ xl2 vdd vss n1p n1n n3p n3n vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3
 * Every cell's load length is set by the crest of the node it drives (gm_headroom). gm2b keeps room
 * for the test-mode oscillation, because it drives node 5 alone while the termination is off.
 xl4 vdd vss n3p n3n n5p n5n vcm vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 etalif_gyrator
-+ wtaila=11.78 lresa=17.4 wtailb=9.574 lresb=16.84 wtailx=8.87 lresx=25.83 cxside=42.00
++ wtaila=11.78 lresa=17.4 wtailb=9.574 lresb=16.84 wtailx=8.87 lresx=25.83 cxside=42.26
 + lload1=224 lload2a=243 lload2b=306
 
 * LOAD TERMINATION

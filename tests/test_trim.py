@@ -19,10 +19,10 @@ def design_rho(monkeypatch):
 
 
 def test_shipped_slice_law(monkeypatch):
-    # the fitted exponent of 1.115 puts code 15 at 1.25^1.115 and code 0 at (25/32)^1.115 of the code-7 edge
+    # the fitted exponent of 1.108 puts code 15 at 1.25^1.108 and code 0 at (25/32)^1.108 of the code-7 edge
     monkeypatch.setattr(trim, "SLICE_EXPONENT", SHIPPED_EXPONENT)
-    assert trim.edge_at(3.0e6, 15) == pytest.approx(3.84748e6, rel=1e-5)
-    assert trim.edge_at(3.0e6, 0) == pytest.approx(2.27815e6, rel=1e-5)
+    assert trim.edge_at(3.0e6, 15) == pytest.approx(3.84147e6, rel=1e-5)
+    assert trim.edge_at(3.0e6, 0) == pytest.approx(2.28209e6, rel=1e-5)
 
 
 # KNOWN ANSWERS
