@@ -707,6 +707,67 @@ F and -40 C is as broken as before, and its cause is still not found.
 The IF amplifier's output stack at C now meets its target, and at B it keeps
 45 mV against 41 mV before. M1 at F keeps 14 mV, against 7 mV before.
 
+Loads at L = 1.5 um
+-------------------
+
+The transconductor's loads are now L = 1.5 um at the same W/L (design failure
+note on IM3). We reran the crossed channel benches as in the section above,
+``signoff sim benches/crossed.toml BENCH --corner CORNER -j 2``, and the
+transconductor's headroom deck at B, C, E and F, on commit 887a9dc.
+
+.. list-table:: Channel with the L = 1.5 um loads
+   :header-rows: 1
+
+   * - figure
+     - E (ss_rclow)
+     - F (ff_rchigh)
+   * - trim code, count
+     - 0, 144
+     - 15, 86
+   * - edge at code 7, untrimmed (MHz)
+     - 4.03
+     - 2.22
+   * - edge after trim (MHz)
+     - 3.09
+     - 2.84
+   * - edge, 5 mismatch samples (MHz)
+     - 3.08 to 3.10
+     - 2.84 to 2.85
+   * - edge at 85 C and 1.7 V (MHz)
+     - 2.87
+     - 2.82
+   * - attenuation at 8 MHz (dB)
+     - 39.1
+     - 43.5
+   * - noise at 1 MHz (nV/rtHz)
+     - 14.24
+     - 17.70
+   * - noise at 85 C, 1.7 V / 1.9 V (nV/rtHz)
+     - **18.19** / 17.70
+     - 17.80 / 17.70
+   * - IM3 at the corner (dBc)
+     - -43.7
+     - -41.4
+   * - IM3 at -40 C (dBc)
+     - -43.7
+     - **-9.2**
+   * - IM3 at 85 C and 1.7 V (dBc)
+     - **-38.6**
+     - **-39.5**
+
+IM3 at 85 C and 1.7 V improves by 0.8 dB at E and 0.5 dB at F, and the noise
+at E, 85 C and 1.7 V rises by 0.08 nV/rtHz to 18.19, so it misses by 0.19.
+F at -40 C is as broken as before: its tails read 23 to 33 uA against 78 to
+113 uA at the corner.
+
+The transconductor's headroom (``gm_headroom``, least over the cells, at the
+peaks and plus 12 %) reads tails 59 / 54 mV at B, 54 / 49 at C, 58 / 56 at E
+and 105 / 99 at F, and loads 92 / 79 mV at B, 71 / 59 at C, 140 / 118 at E
+and 280 / 264 at F. The loads gain 3 to 8 mV at every crossing, and the tails
+lose up to 2 mV, so C's tails now keep 49 mV at the peaks plus 12 %, 1 mV
+short of the aim. The IF amplifier's decks do not contain the transconductor
+and were not rerun.
+
 Not run
 -------
 

@@ -59,7 +59,7 @@ and capacitors high) and ff (1.9 V, 85 C, resistors and capacitors low).
 Performance
 -----------
 
-The figures come from one ``.ci/run`` on a clean clone of commit 6e94d66
+The figures come from one ``.ci/run`` on a clean clone of commit 887a9dc
 (``signoff run signoff/etalif.toml -j 8``, its ``spec/values.csv``). The
 typical figure is the tt corner, and the minimum and maximum are taken over
 tt, ss and ff. The netlist column says what was simulated:
@@ -76,26 +76,26 @@ tt, ss and ff. The netlist column says what was simulated:
 ============================================  ============  ======  ======  ======  =======  ==============  ==================
 figure                                        limit         min     typ     max     unit     netlist         status
 ============================================  ============  ======  ======  ======  =======  ==============  ==================
--3 dB edge after trim                         2.76 to 3.24  2.95    2.95    3.03    MHz      extracted core  met
-edge after trim, 5 mismatch samples at tt     2.76 to 3.24  2.95            2.97    MHz      extracted core  met
-edge after trim, ss and ff at 1.7 V and 85 C  2.76 to 3.24  2.82            2.93    MHz      extracted core  met         
-edge at code 7, untrimmed                     none          2.42    2.95    3.72    MHz      extracted core  reported
-attenuation at 8 MHz against 1 MHz            at least 35   40.67   41.07   41.07   dB       extracted core  met
-input-referred noise at 1 MHz                 at most 18    14.04   15.91   17.57   nV/rtHz  extracted core  met
-noise, tt, ss and ff at 1.7 V and 85 C        at most 18    17.71           17.83   nV/rtHz  extracted core  met
-noise, tt, ss and ff at 1.9 V and 85 C        at most 18    17.57           17.60   nV/rtHz  extracted core  met
-input-referred noise at 1 MHz, stretch        at most 12    14.04   15.91   17.57   nV/rtHz  extracted core  missed
-IM3, 2 x 50 mV at 1.9 and 2.1 MHz             at most -40   -42.81  -42.81  -40.86  dBc      extracted core  met         
-IM3, tt and ff at -40 C                       at most -40   -43.48          -42.87  dBc      extracted core  met
-IM3, ss and ff at 1.7 V and 85 C              at most -40   -42.00          -37.90  dBc      extracted core  missed at ff
-passband gain at 1 MHz, code 7                8 to 12       9.54    9.58    9.62    dB       extracted core  met
-passband gain at 1 MHz, code 7, tt            9 to 11               9.58            dB       extracted core  met
+-3 dB edge after trim                         2.76 to 3.24  2.95    2.96    3.03    MHz      extracted core  met
+edge after trim, 5 mismatch samples at tt     2.76 to 3.24  2.95            2.96    MHz      extracted core  met
+edge after trim, ss and ff at 1.7 V and 85 C  2.76 to 3.24  2.81            2.93    MHz      extracted core  met         
+edge at code 7, untrimmed                     none          2.42    2.96    3.72    MHz      extracted core  reported
+attenuation at 8 MHz against 1 MHz            at least 35   40.74   41.10   41.10   dB       extracted core  met
+input-referred noise at 1 MHz                 at most 18    14.08   15.97   17.65   nV/rtHz  extracted core  met
+noise, tt, ss and ff at 1.7 V and 85 C        at most 18    17.77   17.84   17.92   nV/rtHz  extracted core  met
+noise, tt, ss and ff at 1.9 V and 85 C        at most 18    17.63   17.67   17.67   nV/rtHz  extracted core  met
+input-referred noise at 1 MHz, stretch        at most 12    14.08   15.97   17.65   nV/rtHz  extracted core  missed
+IM3, 2 x 50 mV at 1.9 and 2.1 MHz             at most -40   -43.02  -43.02  -40.97  dBc      extracted core  met         
+IM3, tt and ff at -40 C                       at most -40   -43.56  -42.99  -42.99  dBc      extracted core  met
+IM3, tt, ss and ff at 1.7 V and 85 C          at most -40   -42.74  -40.27  -38.56  dBc      extracted core  missed at ff
+passband gain at 1 MHz, code 7                8 to 12       9.48    9.52    9.55    dB       extracted core  met
+passband gain at 1 MHz, code 7, tt            9 to 11               9.52            dB       extracted core  met
 supply power, normal mode, tt                 at most 4             3.98            mW       extracted core  met
-test-mode start-up                            at most 20    4.4     5.4     6.4     us       extracted core  met
-edge predicted from the count, error          at most 5     0.04    0.04    1.97    %        extracted core  met
-phase margin, transconductor CM loops         at least 45   83.7    84.4    85.5    deg      extracted core  met
+test-mode start-up                            at most 20    4.4     5.2     6.4     us       extracted core  met
+edge predicted from the count, error          at most 5     0.01    0.01    2.95    %        extracted core  met
+phase margin, transconductor CM loops         at least 45   84.8    85.5    86.4    deg      extracted core  met
 phase margin, IF amplifier buffer loop        at least 45   75.1    76.1    76.9    deg      extracted core  met
-phase margin, IF amplifier CM loop            at least 45   120.6   122.8   125.6   deg      extracted core  met
+phase margin, IF amplifier CM loop            at least 45   111.8   113.1   114.3   deg      extracted core  met
 phase margin, bias V/R loop                   at least 45   67.1    67.2    67.6    deg      extracted core  met
 phase margin, bias reference loop             at least 45   68.5    69.6    70.6    deg      extracted core  met
 bias start-up, 1 us supply ramp               at most 10    3.59    4.19    4.78    us       schematic       met
@@ -105,7 +105,7 @@ counter unknown outputs after reset           0                     0           
 counter worst setup slack                     at least 0            21.664          ns       routed          met
 counter worst hold slack                      at least 0            0.208           ns       routed          met
 counter router violations                     0                     0                        routed          met
-model against transistors, -3 dB edge         at most 3     0.14    1.26    2.12    %        model           met               
+model against transistors, -3 dB edge         at most 3     0.06    1.19    2.07    %        model           met               
 peak SFDR in 2 MHz, stretch                   at least 56   58.03   58.31   58.99   dB       model           met               
 ============================================  ============  ======  ======  ======  =======  ==============  ==================
 
@@ -113,11 +113,11 @@ The gain rows are at code 7. A trimmed part's gain moves with its code,
 because the load termination follows the trim in full, the IF amplifier's
 output mirror in half steps and R2 not at all. At the codes that the trim
 procedure picked in the same run, the trim bench's noise runs give a gain of
-9.58, 9.53 and 9.67 dB at tt, ss and ff at 1 MHz, and 9.37 to 9.60 dB at
+9.52, 9.48 and 9.60 dB at tt, ss and ff at 1 MHz, and 9.29 to 9.60 dB at
 85 C on both supply ends.
 
 One binding row misses its limit in this run: IM3 at ff with 1.7 V and 85 C
-(-37.9 dBc). It stands in ``signoff/pending``, and
+(-38.56 dBc). Typical there meets it by 0.27 dB. It stands in ``signoff/pending``, and
 ``doc/failures/im3_tails.rst`` gives the cause. The noise stretch row
 (12 nV/rtHz) is missed as well, and it gates nothing. The
 model rows compare the Verilog-A model, fitted to block runs at each corner's
@@ -145,8 +145,8 @@ over supply and temperature. The tester does the following:
 
       python3 -m etalif.trim COUNT --done 1 --overflow 0 --fail 0
 
-The command prints the code (7 for a count of 110). It predicts the edge at
-code 7 as 0.840 times the counted frequency and picks the code whose edge lies
+The command prints the code (7 for a count of 109 or 110). It predicts the edge at
+code 7 as 0.848 times the counted frequency and picks the code whose edge lies
 nearest 3.0 MHz by the slice law of ``doc/counter.rst``. A read-back that
 cannot give a code is refused, with the reason on stderr and exit status 1:
 
@@ -169,9 +169,9 @@ The trim bench of the sign-off run read these counts at 27 C and 1.8 V:
 corner  count  code  edge at code 7     edge after trim
                      (MHz, at corner)   (MHz, at corner)
 ======  =====  ====  =================  =====================
-tt      110    7     2.95               2.95
+tt      109    7     2.96               2.96
 ss      89     14    2.42               3.03
-ff      142    1     3.72               2.95
+ff      140    1     3.72               2.95
 ======  =====  ====  =================  =====================
 
 Largest input near the edge
@@ -188,11 +188,10 @@ Curves
 ------
 
 The curves are made by ``doc/plots.py`` (``make plots``) from two runs: the
-sign-off run of a clean clone of commit 7848e3a, which differs from the one
-named above only in the bias block's V/R compensation, and ``make datasheet``
-(``benches/datasheet.py``, at tt, on the same extracted core) in a working
-copy whose circuits are those of that commit. We made the pictures
-with ``python3 doc/plots.py --signoff DIR --datasheet RUN --commit 7848e3a``,
+sign-off run named above, of a clean clone of commit 887a9dc, and ``make
+datasheet`` (``benches/datasheet.py``, at tt, on the same extracted core) in a
+working copy whose circuits are those of that commit. We made the pictures
+with ``python3 doc/plots.py --signoff DIR --datasheet RUN --commit 887a9dc``,
 with ``DIR`` the sign-off run's ``build/signoff/etalif/spec`` and ``RUN`` the
 datasheet run's ``build/datasheet/spec/datasheet/tt``.
 
@@ -207,32 +206,32 @@ datasheet run's ``build/datasheet/spec/datasheet/tt``.
    Edge at every trim code at tt, 27 C and 1.8 V (``make datasheet``). Every
    transconductor has 25 + code units enabled, so its Gm goes with
    (25 + code)/32. On the extracted core the edges run from 2.26 MHz at
-   code 0 to 3.79 MHz at code 15 and fit an exponent of 1.114, against the
-   1.115 that the procedure uses.
+   code 0 to 3.79 MHz at code 15 and fit an exponent of 1.109, against the
+   1.108 that the procedure uses (``make calibrate``).
 
 .. figure:: datasheet_testmode.png
 
    Differential node 5 at tt and code 7, with ``test`` rising at 1 us
    (testmode bench of the sign-off run). The record ends when ``done`` rises.
-   The envelope reaches 90 % of its settled 0.36 V peak 5.4 us after
+   The envelope reaches 90 % of its settled 0.32 V peak 5.2 us after
    ``test``.
 
 .. figure:: datasheet_noise.png
 
    Input-referred noise density at tt and code 7, with the source resistors
-   silent (``make datasheet``). It is 15.9 nV/rtHz at 1 MHz, as in the trim
-   bench, and 19.7 nV/rtHz at 100 kHz. Above the edge the ladder's gain
+   silent (``make datasheet``). It is 15.97 nV/rtHz at 1 MHz, as in the trim
+   bench, and 19.9 nV/rtHz at 100 kHz. Above the edge the ladder's gain
    falls, so the density referred to the input rises.
 
 .. figure:: datasheet_twotone.png
 
    Output spectrum at tt and code 7 for two tones of 50 mV peak at 1.9 and
    2.1 MHz (im3 bench of the sign-off run), over the 10 us from 6 us with a
-   Hann window. The upper product (2.3 MHz) is -42.9 dBc, against the bench's
-   least-squares figure of -42.8 dBc. The group near 6 MHz holds the
+   Hann window. The upper product (2.3 MHz) is -43.1 dBc, against the bench's
+   least-squares figure of -43.0 dBc. The group near 6 MHz holds the
    products at three times the tones.
 
 .. figure:: etalif_gyr2.png
    :width: 400
 
-   The drawn L2 core, 524.3 x 565.1 um (``make png``).
+   The drawn L2 core, 514.7 x 552.6 um (``make png``).

@@ -108,9 +108,9 @@ figure                           budget           block figure
 nine transconductors             2.5 to 3.0 mW    3.1 mW (estimate, gm_cells)
 IF amplifier                     0.85 mW          0.84 mW (ifa_ac)
 bias                             0.1 mW           0.06 mW (bias_current)
-transconductor eps               3.5              3.01 to 3.49 by load length,
-                                                  3.31 mean (gm_noise)
-ladder noise, input-referred     12 nV/rtHz       about 11.6 (from the
+transconductor eps               3.5              3.03 to 3.52 by load length,
+                                                  3.34 mean (gm_noise)
+ladder noise, input-referred     12 nV/rtHz       about 11.7 (from the
                                                   mean eps)
 IF amplifier noise               9.5 to 10.5      10.8 nV/rtHz (ifa_noise)
 IM3 of one cell, node-5 level    -55 dBc          -54.8 dBc (gm_im3)
@@ -122,7 +122,7 @@ of (eps/10)(Rt/7 kOhm), a scaling of the first cut's breakdown (eps near 10 at
 7 kOhm). The two noise figures add in power, so the channel sits near
 16 nV/rtHz at 27 C. Every thermal source grows as the square root of the
 absolute temperature, so 85 C adds about 9 %, which takes the channel to
-17.6 to 17.8 nV/rtHz there with the code held from 27 C.
+17.6 to 17.9 nV/rtHz there with the code held from 27 C.
 
 Headroom
 ~~~~~~~~
@@ -134,7 +134,9 @@ every tail, pair, load and amplifier device must keep 50 mV above V_DSAT.
   side vcm = 1.20 V leaves about 0.27 V under the supply for the load's
   V_DSAT and its degeneration drop. Each cell's drop is sized for the node it
   drives at the highest unit current (ff, 85 C), and IM3 at that corner keeps
-  it below what the headroom alone allows (``doc/gm_cell.rst``).
+  it below what the headroom alone allows (``doc/gm_cell.rst``). The loads are
+  L = 1.5 um: at the same W/L, L = 2 loads lost 0.7 dB of IM3 at 1.7 V and
+  85 C in the channel.
 - On the tail side the drop across the degeneration halves is about k times
   the cell's own input peak over two, so the tails run near weak inversion
   (V_DSAT 57 to 98 mV) and the pair's body sits on the tail node.
@@ -161,12 +163,13 @@ The edge window is 3.0 MHz +-8 %. Its terms are the trim step (about
 oscillation frequency taken from tt (on the schematic core 0.853 at tt against 0.841 at ss, 1.4 %),
 and supply and mismatch.
 
-The slice law is edge(code) = edge(7)·((25 + code)/32)^1.115, fitted over codes
+The slice law is edge(code) = edge(7)·((25 + code)/32)^1.108, fitted over codes
 0 to 15 at tt. ``make calibrate`` measures rho and the exponent at tt, 27 C and
 1.8 V, with the counter in the run and the channel on the extracted L2 core. It
-gave an exponent of 1.115 and 2.954 MHz at code 7, a count of 110, and rho of
-0.840 from the count and 0.837 from the zero crossings over the counter's
-window. The procedure keeps 0.840, because it predicts from the count. On the
+gave an exponent of 1.108 and 2.955 MHz at code 7, a count of 109, and rho of
+0.848 from the count and 0.843 from the zero crossings over the counter's
+window, with the L = 1.5 loads (commit 887a9dc). The procedure keeps 0.848,
+because it predicts from the count. On the
 schematic core the same bench gave 0.853 and 1.154, and the ss figures above
 come from an earlier run on the schematic core at ss, 27 C and 1.8 V.
 
@@ -176,7 +179,7 @@ Noise breakdown
 The ``trim`` bench lists every device's share of the output noise at 1 MHz
 from the .noise device listing and refers it to the input. The groups below
 are power sums over that listing, from the ``.ci/run`` on a clean clone of
-commit 6e94d66 (trimmed code, nV/rtHz). The L2 core is an extraction, whose
+commit 887a9dc (trimmed code, nV/rtHz). The L2 core is an extraction, whose
 devices carry no names by role, so it is one group.
 
 ====================================  =======  =======  =======  =======  =======  =======
@@ -184,37 +187,39 @@ group                                 tt       ss       ff       tt       ss    
                                                                  85 C     85 C     85 C
                                                                  1.7 V    1.7 V    1.7 V
 ====================================  =======  =======  =======  =======  =======  =======
-IF amplifier, all devices             10.77    9.95     11.25    11.93    12.46    11.28
-L2 core, all devices                  8.05     6.78     9.31     9.02     8.60     9.48
-L4 and termination load resistors     5.13     4.49     5.77     5.69     5.50     5.91
-L4 and termination loads              4.20     3.46     4.90     4.78     4.57     5.01
-L4 and termination degeneration       4.60     3.86     5.30     5.22     5.00     5.46
-L4 and termination pairs              2.71     2.24     3.21     3.09     2.89     3.32
-tails, loops, switches, bias          0.02     0.02     0.03     0.02     0.02     0.03
-total                                 15.91    14.04    17.57    17.77    17.71    17.83
+IF amplifier, all devices             10.77    9.96     11.25    11.93    12.46    11.28
+L2 core, all devices                  8.09     6.81     9.36     9.06     8.64     9.53
+L4 and termination load resistors     5.16     4.50     5.80     5.73     5.53     5.95
+L4 and termination loads              4.28     3.53     5.00     4.88     4.66     5.12
+L4 and termination degeneration       4.63     3.88     5.33     5.25     5.03     5.50
+L4 and termination pairs              2.73     2.25     3.23     3.11     2.91     3.35
+tails, loops, switches, bias          0.02     0.02     0.03     0.02     0.03     0.03
+total                                 15.97    14.08    17.65    17.84    17.77    17.92
 ====================================  =======  =======  =======  =======  =======  =======
 
 The five largest single devices at tt are all in the IF amplifier: R1
 (4.94 nV/rtHz), the two followers M1P and M1N (3.46 each) and the two mirror
-outputs M4P and M4N (3.24 each). The ladder's tails no longer appear, because
+outputs M4P and M4N (3.24 each). The ladder's share at 85 C and 1.7 V grew by
+about 1 % with the L = 1.5 loads, whose channel noise is a little higher, and
+the passband gain at tt fell by 0.06 dB with them. The ladder's tails no longer appear, because
 their noise is common mode. ``doc/failures/noise.rst`` has the history.
 
 Results
 -------
 
-A sign-off run on a clean clone (``.ci/run`` on commit 6e94d66), with the
+A sign-off run on a clean clone (``.ci/run`` on commit 887a9dc), with the
 channel on the extracted L2 core and the bandgap common mode, gave at tt, ss
-and ff: the edge after trim at 2.95, 3.03 and 2.95 MHz (2.95 to 2.97 MHz in
-five mismatch samples, 2.82 and 2.93 MHz at 1.7 V and 85 C on ss and ff),
-noise at 15.91, 14.04 and 17.57 nV/rtHz (17.57 to 17.83 at 85 C on tt, ss and
-ff, both supplies), IM3 at -42.8, -41.5 and -40.9 dBc, and 3.98 mW at tt. IM3
-at ff, 1.7 V and 85 C misses its row (-37.9 dBc). The README's table has every
-figure.
+and ff: the edge after trim at 2.96, 3.03 and 2.95 MHz (2.95 to 2.96 MHz in
+five mismatch samples, 2.81 and 2.93 MHz at 1.7 V and 85 C on ss and ff),
+noise at 15.97, 14.08 and 17.65 nV/rtHz (17.63 to 17.92 at 85 C on tt, ss and
+ff, both supplies), IM3 at -43.0, -41.8 and -41.0 dBc (-40.3 dBc at tt, 1.7 V
+and 85 C), and 3.98 mW at tt. IM3 at ff, 1.7 V and 85 C misses its row
+(-38.56 dBc). The README's table has every figure.
 
-The same run took 16.1 minutes on eight cores and 94.4 CPU-minutes, with the
+The same run took 7.4 minutes on eight cores and 41.4 CPU-minutes, with the
 layout checks, the counter's flow and the model bench in it. Its 17 test-mode
-transients with the counter in d_cosim are still the longest runs, at about
-100 s each alone at tt, now that the reference clock is a digital source
-and the deck integrates with the trapezoidal rule
+transients with the counter in d_cosim are still the longest runs, at 41 to
+58 s each in that run beside the other jobs, now that the reference clock is
+a digital source and the deck integrates with the trapezoidal rule
 (``doc/failures/testmode_time.rst``). The run on commit d847b65, with the
 analog clock and Gear, took 27.0 minutes and 149.0 CPU-minutes.

@@ -286,3 +286,8 @@ Where a run is named, the figure comes from ``signoff run`` on
      - serious
      - CG of 5 pF, and wire loads on ``g`` and ``vb``.
      - ``bias_vr_stability`` and ``bias_reference_stability`` rows.
+   * - R15
+     - With the longer loads, IM3 at tt, 1.7 V and 85 C was -39.6 dBc.
+     - minor
+     - Loads at L = 1.5 um, same W/L.
+     - ``im3_hot_low_supply_tt`` row.

@@ -39,7 +39,7 @@ Layout
 ``layout/etalif_gyr2.tcl`` draws the core (``make layout``, about 10 s on one
 core). It places the kit's own device cells by loops and wires them with
 straight metal. There is no router, and the routing tracks are packed by the
-script. The core is 524.3 x 565.1 um (296,300 um2). ``doc/etalif_gyr2.png``
+script. The core is 514.7 x 552.6 um (284,400 um2). ``doc/etalif_gyr2.png``
 shows it (``make png``, by ``layout/render.py``).
 
 .. image:: etalif_gyr2.png
@@ -106,10 +106,13 @@ The targets are 2473, 9152 and 7181 fF. C1 is 9 % low, because the even
 count moves it in steps of 2 x 314 fF, and 8 units would make it 14 % high.
 
 The longer load resistors of the present core move the wiring and the
-capacitance to other nodes by at most 4 fF on each node, so the table stands.
-We summed the capacitors of its extraction (``make extracted`` on commit
-7848e3a) and of the core before it (commit fd461b9) by node, with a script
-that we did not keep.
+capacitance to other nodes by at most 4 fF on each node. We summed the
+capacitors of its extraction (``make extracted`` on commit 7848e3a) and of the
+core before it (commit fd461b9) by node, with a script that we did not keep.
+The L = 1.5 loads, narrower than the L = 2 loads, take 19 to 22 fF off each
+side of nodes 1 and 3 and 32 to 33 fF off each side of X (the same sum, on
+commits 82afee6 and 887a9dc), less than a tenth of a unit as a differential
+capacitance, so the counts and the table stand.
 
 The channel simulates the sign-off's own extraction (``signoff extract``)
 with two reductions, made by ``layout/merge_fingers.py`` (``make extracted``):
@@ -118,7 +121,7 @@ with two reductions, made by ``layout/merge_fingers.py`` (``make extracted``):
   count, total width and summed junction areas, as the schematic draws it.
   Magic extracts every finger as a device, 1192 transistors against the
   schematic's 276.
-- Each coupling under 1 fF (4359 of 5538 capacitors, 4.6 % of the core's
+- Each coupling under 1 fF (4332 of 5433 capacitors, 4.3 % of the core's
   capacitance) is moved to ground on both of its nets, so every net keeps its
   total capacitance.
 
@@ -225,6 +228,10 @@ commit 7848e3a passed the core's configuration again (DRC, LVS, the
 extraction, the inductance row and the layout fault). The inductance is
 843.3 uH with node 1 driven and 841.7 uH with node 3 driven, as before.
 
+With the L = 1.5 loads, the ``.ci/run`` on a clean clone of commit 887a9dc
+passed it again. The inductance is 839.1 uH with node 1 driven and 837.6 uH
+with node 3 driven, the loads' smaller capacitance on C_X taking 0.5 % off.
+
 On the schematic core, before it was drawn, the same bench gave 843.8 and
 842.3 uH at tt, 1115 uH at ss and 602 uH at ff (``signoff sim
 signoff/etalif_gyr2.toml gyr2_inductance --corner C``). The prototype gives
@@ -252,8 +259,8 @@ gain at 1 MHz (dB)                          9.60 / 9.54 / 9.64     9.59 / 9.52 /
 ==========================================  =====================  =====================
 
 The extraction lowers the edge at code 7 by 1.5 % at tt, and the trim
-constants are now calibrated on the extracted core (rho 0.840 against 0.853,
-slice exponent 1.115 against 1.154). The first run on the extracted core,
+constants were then calibrated on the extracted core (rho 0.840 against 0.853,
+slice exponent 1.115 against 1.154; 0.848 and 1.108 since the L = 1.5 loads). The first run on the extracted core,
 with the schematic's constants, missed the edge at ss, 1.7 V and 85 C
 (2.728 MHz, ``doc/failures/edge_extracted_core.rst``). C1, 9 % below its
 target, leaves the attenuation 0.4 to 1.5 dB lower and the response within the

@@ -104,20 +104,23 @@ right-half-plane pole p, so the return ratio has the shape −K/(1 − s/p), and
 the closed loop cancels the pole by encircling −1 once counterclockwise. Its
 phase at 1 kHz lies between −180 and −90 deg and depends on how far p sits
 below 1 kHz. The margin at the crossover near 1 MHz is not affected. With the
-load lengths by driven node (``doc/gm_cell.rst``) node 3 reads −148 deg at ss
-and −147 deg at ff at 1 kHz, 2 to 3 deg inside the window, and −91 deg at tt.
-At ss and 1.9 V it reads −154 to −158 deg, so the testbench stops there. The
-circuit before the load lengths (commit fd461b9) also read −154 deg at ss,
-1.9 V and −40 C. Neither crossing is a row, and the item stands in
+load lengths by driven node and the L = 1.5 loads (``doc/gm_cell.rst``) node 3
+reads −144 deg at ss and −116 deg at ff at 1 kHz, and −48 deg at tt (the run
+below). At ss and 1.9 V it reads −152 to −157 deg (``signoff sim
+signoff/etalif.toml stability --at temp=-40,85 --at vdd=1.7,1.9`` on commit
+887a9dc), so the testbench stops there. Over the other corners and
+crossings of that run node 3 reads −10 to −144 deg at 1 kHz, so the shape
+above does not hold everywhere, and its margin at the crossover is 88.4 to
+90.8 deg. The circuit before the load lengths (commit fd461b9) also
+read −154 deg at ss, 1.9 V and −40 C. Neither crossing is a row, and the item stands in
 ``signoff/pending``.
 
 Results
 -------
 
-Phase margin and unity-gain frequency of every break, made by
-``signoff sim signoff/etalif.toml stability --corner tt,ss,ff -j 3`` on the
-circuit of commit 7848e3a with the bias block's compensation of the bias
-note (extracted L2 core):
+Phase margin and unity-gain frequency of every break, from the stability
+bench of the ``.ci/run`` of commit 887a9dc (extracted L2 core, loads at
+L = 1.5 um):
 
 ==============  ======  ======  ======  ======  ======  ======  ======  ======  ======
 break           phase margin (deg)      unity gain (MHz)        gain at 1 kHz (dB)
@@ -125,11 +128,11 @@ break           phase margin (deg)      unity gain (MHz)        gain at 1 kHz (d
 \               tt      ss      ff      tt      ss      ff      tt      ss      ff
 ==============  ======  ======  ======  ======  ======  ======  ======  ======  ======
 buffer          76.1    75.1    76.9    22.7    22.7    24.0    30.4    31.4    29.2
-node 1          122.8   120.6   125.6   1.59    1.28    2.08    34.8    35.0    34.6
-X2              87.5    87.8    88.4    0.92    0.75    1.14    55.2    57.5    58.1
-node 3          89.6    89.7    92.4    0.97    0.80    1.22    59.9    52.6    56.5
-X4              89.0    89.1    91.1    1.04    0.85    1.32    59.4    55.3    60.1
-node 5          84.4    85.5    83.7    0.92    0.75    1.13    28.7    27.8    28.7
+node 1          113.1   111.8   114.3   1.48    1.21    1.86    34.4    34.6    34.1
+X2              87.5    87.9    87.9    0.95    0.78    1.18    49.9    55.4    51.0
+node 3          88.9    89.2    90.5    1.01    0.82    1.27    57.4    53.7    61.1
+X4              88.5    88.7    89.4    1.07    0.87    1.36    55.4    56.6    62.3
+node 5          85.5    86.4    84.8    0.95    0.78    1.17    28.2    27.4    28.2
 bias V/R        67.2    67.6    67.1    3.29    2.83    3.88    53.1    48.9    53.3
 bias reference  69.6    70.6    68.5    3.40    2.86    4.01    36.7    35.2    36.5
 ==============  ======  ======  ======  ======  ======  ======  ======  ======  ======
@@ -142,9 +145,9 @@ and ``bias_reference``. The rows take:
 ==========================  ==========================================  ======  ======  ======
 figure                      from                                        tt      ss      ff
 ==========================  ==========================================  ======  ======  ======
-``gm_cmfb_pm_deg``          lowest of node 1, X2, node 3, X4, node 5    84.4    85.5    83.7
+``gm_cmfb_pm_deg``          lowest of node 1, X2, node 3, X4, node 5    85.5    86.4    84.8
 ``ifa_loop_pm_deg``         buffer                                      76.1    75.1    76.9
-``ifa_cm_pm_deg``           node 1                                      122.8   120.6   125.6
+``ifa_cm_pm_deg``           node 1                                      113.1   111.8   114.3
 ``bias_vr_pm_deg``          bias V/R                                    67.2    67.6    67.1
 ``bias_reference_pm_deg``   bias reference                              69.6    70.6    68.5
 ==========================  ==========================================  ======  ======  ======
@@ -158,7 +161,7 @@ for the buffer loop and 59.1, 60.7 and 58.3 deg for the IF amplifier's
 common-mode loop (tt, ss, ff).
 
 - The buffer loop is local to the IF amplifier.
-- On node 1 the crossover (1.3 to 2.1 MHz) is set by the transconductor's
+- On node 1 the crossover (1.2 to 1.9 MHz) is set by the transconductor's
   loop, and the joint return ratio falls through unity only once. The IF
   amplifier's own crossover near 20 MHz, which limited the isolated copy to
   58 to 61 deg, does not appear in the channel. There node 1 also carries
@@ -193,8 +196,8 @@ node 5     load termination     -0.94   -0.93   -1.03
 =========  ===================  ======  ======  ======
 
 Every split is within 1.3 % of the cell's tail current. In the run above the
-probed cells give -1.3, +1.2 and -3.4 % for the IF amplifier on node 1 (tt,
-ss, ff), whose M4 now includes the trim slices, and within 1.2 % for the L4
+probed cells give -0.8, +1.7 and -3.0 % for the IF amplifier on node 1 (tt,
+ss, ff), whose M4 now includes the trim slices, and within 1.1 % for the L4
 cells and the termination.
 
 Limits of this run
@@ -206,5 +209,6 @@ Limits of this run
   mismatch brings are not in these figures.
 - The buffer loop is broken in its differential mode only. Its common mode
   (both halves in phase) is not broken.
-- One run of the testbench (one operating point and 26 ac sweeps) took 116
-  to 204 s of wall time on one thread in the run above, beside other jobs.
+- One run of the testbench (one operating point and 26 ac sweeps) took 39
+  to 54 s of wall time on one thread in the ``.ci/run`` of commit 887a9dc,
+  beside other jobs (from its files' times).

@@ -99,7 +99,7 @@ Fitted parameters
 -----------------
 
 Every value below was printed by the ``model`` bench in the ``.ci/run`` on a
-clean clone of commit 7848e3a, with the cells' schematics in the block runs.
+clean clone of commit 887a9dc, with the cells' schematics in the block runs.
 Capacitances are per side.
 
 ============================  ==========  ==========  ==========
@@ -117,15 +117,15 @@ IF amplifier, gm (uS)         642.9       657.7       658.2
 ladder cells, g3 (uA/V³)      -3.2 to     -4.5 to     -2.4 to
                               -10.0       -14.4       -7.2
 IF amplifier, g3 (uA/V³)      -97         -58         -168
-ladder cells, gout (uS)       0.91 to     1.03 to     0.84 to
-                              1.29        1.46        1.19
+ladder cells, gout (uS)       1.05 to     1.17 to     0.98 to
+                              1.49        1.67        1.39
 IF amplifier, gout (uS)       102.3       93.4        115.0
 ladder cells, cin (fF)        520 to 555  498 to 541  548 to 577
-ladder cells, cout (fF)       715 to 764  772 to 819  661 to 705
+ladder cells, cout (fF)       696 to 731  754 to 788  642 to 673
 IF amplifier, cin (fF)        2291        2227        2375
 IF amplifier, cout (fF)       103         110         99
-ladder cells, eps             3.10 to     3.11 to     3.11 to
-                              4.00        4.05        4.00
+ladder cells, eps             3.11 to     3.12 to     3.12 to
+                              4.01        4.05        4.01
 IF amplifier, eps             4.49        5.02        4.20
 test-mode cell input (fF)     68          69          70
 ============================  ==========  ==========  ==========
@@ -152,19 +152,20 @@ their products.
 =====================================  ========  ========  ========  ===========
 figure                                 tt        ss        ff        limit
 =====================================  ========  ========  ========  ===========
-transistor edge (MHz)                  2.9550    3.1021    2.9521
-model edge (MHz)                       2.9923    3.1678    2.9562
-edge error, ``edge_error_pct`` (%)     1.26      2.12      0.14      at most 3
-model noise at 1 MHz (nV/rtHz)         15.88     13.87     17.58
-output noise in the band (uV rms)      69.7      59.4      79.1
+transistor edge (MHz)                  2.9551    3.0980    2.9546
+model edge (MHz)                       2.9903    3.1623    2.9562
+edge error, ``edge_error_pct`` (%)     1.19      2.07      0.06      at most 3
+model noise at 1 MHz (nV/rtHz)         15.92     13.89     17.64
+output noise in the band (uV rms)      69.4      59.1      78.7
 peak SFDR in 2 MHz, ``sfdr_db`` (dB)   58.3      59.0      58.0      56, stretch
 =====================================  ========  ========  ========  ===========
 
 The model's edge is high at every corner, and the error grows with the code
-(0.14 % at code 1, 1.26 % at code 7 and 2.12 % at code 15). The IF
+(0.06 % at code 1, 1.19 % at code 7 and 2.07 % at code 15). The IF
 amplifier's excess phase moves it the same way: with 1 um gates on its mirror
 slices the amplifier's phase at ss and code 15 was -4.0 degrees and the error
-3.79 %, against -2.7 degrees and 2.12 % with the 4 um gates. Before the core
+3.79 %, against -2.7 degrees and 2.12 % with the 4 um gates (2.07 % now).
+Before the core
 was drawn, with the schematic core and without the wiring capacitors above,
 the same bench gave 0.013, 0.19 and 0.57 % at codes 7, 14 and 0. The code and
 the corner change together in these runs. One explanation is capacitance in
@@ -173,8 +174,8 @@ the schematic block runs do not see. We have not checked this against a block
 run of the extracted cells.
 
 The model's noise agrees with the transistor channel's ``trim`` figures of
-the same run (15.91, 14.04 and 17.57 nV/rtHz at the test-mode codes 7, 14 and
-1, against the model's 15.88, 13.87 and 17.58 at the AC search's codes 7, 15
+the same run (15.97, 14.08 and 17.65 nV/rtHz at the test-mode codes 7, 14 and
+1, against the model's 15.92, 13.89 and 17.64 at the AC search's codes 7, 15
 and 1). The peak SFDR is taken
 from a two-tone sweep of 5, 10, 20, 40 and 80 mV per tone at 1.9 and 2.1 MHz.
 The level at which the larger product's power equals the band noise is found

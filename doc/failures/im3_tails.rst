@@ -1,10 +1,15 @@
-IM3 above -40 dBc at the fast corner
-====================================
+IM3 above -40 dBc at the fast corner and at 1.7 V and 85 C
+==========================================================
 
 The specification allows -40 dBc of IM3 with two 50 mV tones at 1.9 and
-2.1 MHz, at every corner. Three attempts are on record. The second meets
-the row at tt and ss and in the cold and hot-supply rows at tt and ss, and
-still misses it at ff. The third moved vcm and did not close the gap.
+2.1 MHz, at every corner, with the code chosen at 27 C and 1.8 V and held.
+Four attempts are on record. The second met the row at tt and ss and in the
+cold and hot-supply rows at tt and ss, and still missed it at ff. The third
+moved vcm and did not close the gap. The IF amplifier's output mirror, which
+follows the trim in half steps since the noise work, then met it at ff
+(1.8 V, 85 C). The fourth mended typical at 1.7 V and 85 C, which the longer
+load resistors of the noise work had pushed past the limit, by shorter
+loads. The row still misses at ff with 1.7 V and 85 C (-38.56 dBc).
 
 Attempt 1: the first cut
   Each tail carried 1.4 times its cell's own two-tone peak at Rt = 7 kOhm. The
@@ -101,3 +106,81 @@ Attempt 3: vcm moved down for the loads
   1.7 V and 85 C. The remaining step is a larger k on those cells, which
   changes the transconductor and its drawn L2 core.
 
+Attempt 4: shorter loads, for typical at 1.7 V and 85 C
+  The noise work gave each cell the longest load resistor that the crest of
+  its node allows at ff, 1.7 V and 85 C (224 to 370 um against 192 um). No
+  IM3 row named tt at 1.7 V and 85 C, and there the channel fell from
+  -40.20 dBc on commit fd461b9 to -39.57 dBc on commit 82afee6, at code 7
+  (``signoff sim signoff/etalif.toml im3 --corner tt --at temp=85 --at
+  vdd=1.7`` on each). The row ``im3_hot_low_supply_tt`` now asks for it.
+
+  The runs that found the cause used scratch copies of the project with the
+  L2 core's schematic and the extraction's wiring capacitance lumped on C1,
+  C3 and C_X (-39.81 dBc there at the same corner, against -39.57 on the
+  extraction), and the ``im3`` bench at tt, 1.7 V and 85 C:
+
+  - The loads, their replica and the slice pull-ups of every cell on a
+    supply 0.1 V above vdd gave -41.42 dBc, the whole cells there -41.49 and
+    the IF amplifier there -39.98. The loads' room sets the loss.
+  - The same 0.1 V on one group of cells at a time gained 0.48 dB on the
+    cells that drive X4, 0.41 on those that drive X2, 0.34 on node 3's, 0.28
+    on node 5's and 0.12 on node 1's, which add up to the whole.
+  - Every load resistor back at 192 um gained 0.67 dB (schematic core at
+    code 5); L4's and the termination's alone gave -40.14 dBc. Shorter
+    resistors cost the noise rows at 85 C, which keep only 0.17 to 0.23
+    nV/rtHz.
+  - The load devices' size, relative to the L = 2 um loads of 1.095 wtail
+    per unit (IM3, and noise from the ``trim`` bench at the same corner):
+
+    ==============  ===============  ==========  ==============
+    L (um)          width            IM3 (dBc)   noise (nV/rtHz)
+    ==============  ===============  ==========  ==============
+    2               1 (as drawn)     -39.81      17.73
+    2               0.75, 1.5, 2     -39.75,
+                                     -39.83,
+                                     -39.69
+    3               1.5              -38.32
+    1.5             0.6              -40.42      17.78
+    1.5             0.75             -40.51      17.81
+    1.5             1                -40.49      17.84
+    1.25            0.625            -40.83      17.87
+    1               0.5              -40.78      18.01
+    1               0.75, 1          -41.23,     17.98, 17.98
+                                     -41.17
+    ==============  ===============  ==========  ==============
+
+  At the same W/L a shorter load gains, while its V_DS - V_DSAT at the
+  operating point stays within 3 mV (read at L = 1 and 3) and a single
+  load's DC output curve is no flatter. A wider load at L = 2 gains nothing.
+  We did not isolate the mechanism. The loads' own noise grows as L
+  shrinks, so L = 1 costs 0.25 nV/rtHz.
+
+  Fix: the loads are L = 1.5 um at 0.82 wtail per unit, the same W/L, and the
+  replica diode follows them at L = 1.5 um in two fingers of 5.74 um. A
+  first replica in four fingers of 2.87 um left the output common mode 40 mV
+  low at tt (``gm_cmfb``). With it the channel gave -41.10 dBc, 0.83 dB of
+  which came from that error, and the stability bench found node 3's joint
+  loop not negative at 1 kHz. The cells' own capacitance fell, so C5 and
+  L4's C_X follow the prototype again, and ``make calibrate`` gave rho 0.848
+  and a slice exponent of 1.108 for the trim procedure (count 109 at tt).
+
+  The ``.ci/run`` on a clean clone of commit 887a9dc gives:
+
+  ================================  =========  =========
+  condition                         IM3 (dBc)  before
+  ================================  =========  =========
+  tt                                -43.02     -42.81
+  ss                                -41.78     -41.5
+  ff                                -40.97     -40.86
+  tt at -40 C                       -42.99     -42.87
+  ff at -40 C                       -43.56     -43.48
+  tt at 1.7 V and 85 C              -40.27     -39.57
+  ss at 1.7 V and 85 C              -42.74     -42.00
+  ff at 1.7 V and 85 C              -38.56     -37.9
+  ================================  =========  =========
+
+  The "before" column is the ``.ci/run`` of 6e94d66 and, for tt at 1.7 V and
+  85 C, the run on 82afee6 above. The noise at 1.7 V and 85 C rose to 17.84,
+  17.77 and 17.92 nV/rtHz at tt, ss and ff (from 17.77, 17.71 and 17.83), and
+  the passband gain at tt fell from 9.58 to 9.52 dB. Typical at 1.7 V and
+  85 C holds by 0.27 dB.

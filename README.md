@@ -24,55 +24,55 @@ The cells were rebuilt for dynamic range at Rt = 10 kohm (see `doc/design.rst`),
 core is drawn in Magic (`doc/gyr2_core.rst`). Rows that are not met stand in `signoff/pending` with
 their figures. The datasheet is `doc/datasheet.rst`.
 
-The figures below come from one `.ci/run` on a clean clone of commit 6e94d66 (`signoff run` on
+The figures below come from one `.ci/run` on a clean clone of commit 887a9dc (`signoff run` on
 `signoff/etalif.toml` and `signoff/etalif_gyr2.toml`, `-j 8`), at the three corners of the lock
 (tt 1.8 V 27 C; ss 1.7 V -40 C with resistors and capacitors high; ff 1.9 V 85 C with both low), with
 five mismatch samples for the edge. Every channel bench ran on the extracted L2 core (its layout,
 capacitance only, with each transistor's fingers joined) and on the schematics of every other cell.
 The startup bench runs the bias block's schematic alone, the model bench the Verilog-A model fitted
 to block runs, and the counter rows come from Icarus and the routed flow. `signoff sim
-signoff/etalif.toml BENCH --corner tt` repeats one corner. That run took 16.1 minutes on eight cores
-and 94.4 CPU-minutes, with nothing else running on the machine.
+signoff/etalif.toml BENCH --corner tt` repeats one corner. That run took 7.4 minutes on eight cores
+and 41.4 CPU-minutes, with nothing else running on the machine.
 
 | figure | limit | tt | ss | ff | bench | source | status |
 |---|---|---|---|---|---|---|---|
-| -3 dB edge after trim (MHz) | 2.76 to 3.24 | 2.95 | 3.03 | 2.95 | trim | extracted core | met |
-| edge, 5 mismatch samples at tt (MHz) | 2.76 to 3.24 | 2.95 to 2.97 | | | trim | extracted core | met |
-| edge at 1.7 V and 85 C after trim (MHz) | 2.76 to 3.24 | | 2.82 | 2.93 | trim | extracted core | met |
-| edge at code 7, untrimmed (MHz) | reported | 2.95 | 2.42 | 3.72 | trim | extracted core | reported |
-| trim code picked by the procedure (count) | | 7 (110) | 14 (89) | 1 (142) | trim | extracted core | |
+| -3 dB edge after trim (MHz) | 2.76 to 3.24 | 2.96 | 3.03 | 2.95 | trim | extracted core | met |
+| edge, 5 mismatch samples at tt (MHz) | 2.76 to 3.24 | 2.95 to 2.96 | | | trim | extracted core | met |
+| edge at 1.7 V and 85 C after trim (MHz) | 2.76 to 3.24 | | 2.81 | 2.93 | trim | extracted core | met |
+| edge at code 7, untrimmed (MHz) | reported | 2.96 | 2.42 | 3.72 | trim | extracted core | reported |
+| trim code picked by the procedure (count) | | 7 (109) | 14 (89) | 1 (140) | trim | extracted core | |
 | attenuation at 8 MHz against 1 MHz (dB) | at least 35 | 41.1 | 40.7 | 41.0 | trim | extracted core | met |
-| input-referred noise at 1 MHz (nV/rtHz) | at most 18 | 15.91 | 14.04 | 17.57 | trim | extracted core | met |
-| noise at 1.7 V and 85 C (nV/rtHz) | at most 18 | 17.77 | 17.71 | 17.83 | trim | extracted core | met |
-| noise at 1.9 V and 85 C (nV/rtHz) | at most 18 | 17.60 | 17.58 | 17.57 | trim | extracted core | met |
-| IM3, 2 x 50 mV at 1.9 and 2.1 MHz (dBc) | at most -40 | -42.8 | -41.5 | -40.9 | im3 | extracted core | met |
-| IM3 at -40 C (dBc) | at most -40 | -42.9 | | -43.5 | im3 | extracted core | met |
-| IM3 at 1.7 V and 85 C (dBc) | at most -40 | | -42.0 | -37.9 | im3 | extracted core | open at ff |
-| test-mode start-up (us) | at most 20 | 5.4 | 6.4 | 4.4 | testmode | extracted core | met |
-| edge predicted from the count (%) | at most 5 | 0.04 | 1.97 | 1.08 | testmode | extracted core | met |
-| passband gain at 1 MHz, code 7 (dB) | 9 to 11 at tt, 8 to 12 | 9.58 | 9.54 | 9.62 | function | extracted core | met |
+| input-referred noise at 1 MHz (nV/rtHz) | at most 18 | 15.97 | 14.08 | 17.65 | trim | extracted core | met |
+| noise at 1.7 V and 85 C (nV/rtHz) | at most 18 | 17.84 | 17.77 | 17.92 | trim | extracted core | met |
+| noise at 1.9 V and 85 C (nV/rtHz) | at most 18 | 17.67 | 17.63 | 17.65 | trim | extracted core | met |
+| IM3, 2 x 50 mV at 1.9 and 2.1 MHz (dBc) | at most -40 | -43.0 | -41.8 | -41.0 | im3 | extracted core | met |
+| IM3 at -40 C (dBc) | at most -40 | -43.0 | | -43.6 | im3 | extracted core | met |
+| IM3 at 1.7 V and 85 C (dBc) | at most -40 | -40.3 | -42.7 | -38.6 | im3 | extracted core | open at ff |
+| test-mode start-up (us) | at most 20 | 5.2 | 6.4 | 4.4 | testmode | extracted core | met |
+| edge predicted from the count (%) | at most 5 | 0.01 | 2.95 | 1.60 | testmode | extracted core | met |
+| passband gain at 1 MHz, code 7 (dB) | 9 to 11 at tt, 8 to 12 | 9.52 | 9.48 | 9.55 | function | extracted core | met |
 | supply power, normal mode (mW) | at most 4 at tt | 3.98 | | | function | extracted core | met |
-| phase margin, transconductor common-mode loops in the channel (deg) | at least 45 | 84.4 | 85.5 | 83.7 | stability | extracted core | met |
+| phase margin, transconductor common-mode loops in the channel (deg) | at least 45 | 85.5 | 86.4 | 84.8 | stability | extracted core | met |
 | phase margin, IF amplifier buffer loop (deg) | at least 45 | 76.1 | 75.1 | 76.9 | stability | extracted core | met |
-| phase margin, node 1 (IF amplifier common-mode loop with L2 gm2a) (deg) | at least 45 | 122.8 | 120.6 | 125.6 | stability | extracted core | met |
+| phase margin, node 1 (IF amplifier common-mode loop with L2 gm2a) (deg) | at least 45 | 113.1 | 111.8 | 114.3 | stability | extracted core | met |
 | phase margin, bias V/R loop (deg) | at least 45 | 67.2 | 67.6 | 67.1 | stability | extracted core | met |
 | phase margin, bias common-mode reference loop (deg) | at least 45 | 69.6 | 70.6 | 68.5 | stability | extracted core | met |
 | bias start-up, 1 us / 1 ms supply ramp (us) | at most 10 | 4.19 / 0 | 4.78 / 0 | 3.59 / 0 | startup | schematic | met |
-| model against transistors, -3 dB edge (%) | at most 3 | 1.26 | 2.12 | 0.14 | model | model and extracted core | met |
+| model against transistors, -3 dB edge (%) | at most 3 | 1.19 | 2.07 | 0.06 | model | model and extracted core | met |
 | peak SFDR in 2 MHz, on the model (dB) | stretch, 56 | 58.3 | 59.0 | 58.0 | model | model | met |
 | counter bench failures, unknown outputs after reset | 0 | 0, 0 | | | counter_rtl | RTL | met |
 | counter setup / hold slack, slow and fast, 5 % derate (ns) | at least 0 | 21.66 / 0.21 | | | counter_flow | routed counter | met |
 | counter router violations | 0 | 0 | | | counter_flow | routed counter | met |
-| L2 inductance, nodes 1 to 3 at 1 MHz (uH) | 815.5 to 901.3 | 841.7 and 843.3 | | | gyr2_inductance | extracted core | met |
+| L2 inductance, nodes 1 to 3 at 1 MHz (uH) | 815.5 to 901.3 | 837.6 and 839.1 | | | gyr2_inductance | extracted core | met |
 
 The L2 core's configuration passed DRC (KLayout deck and Magic), LVS, extraction and its layout
 fault. The trim bench also prints, without a limit, the smallest V_DS - V_DSAT of each group of
-devices at the operating point (tails 92, 84 and 75 mV at tt, ss and ff), the noise of the
-mismatch samples (15.78 to 16.02 nV/rtHz at tt) and the noise breakdown. The stability bench breaks
+devices at the operating point (tails 85, 76 and 69 mV at tt, ss and ff), the noise of the
+mismatch samples (15.76 to 16.09 nV/rtHz at tt) and the noise breakdown. The stability bench breaks
 every loop inside the whole channel and prints the split of load current between the two cells on
 each shared node (`doc/loops.rst`). The im3 bench prints each probed transconductor's tail current,
 its peak-to-tail ratio and the swing of every ladder node; the testmode bench prints the oscillation
-amplitude (0.36 V peak differential at tt). The cells inside the extracted core are not probed. The
+amplitude (0.32 V peak differential at tt). The cells inside the extracted core are not probed. The
 corners that cross the passives against the transistors are in `doc/crossed_corners.rst`.
 
 ## Use
