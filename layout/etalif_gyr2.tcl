@@ -21,6 +21,11 @@ namespace eval gm {
     variable load_segments {25 1 8 1 4 3 2 5 1 9}
     variable degeneration_segments {25 1 8 3 4 5 2 9 1 17}
     variable enable_index {1 0 2 1 4 2 8 3}
+
+    # LOADS, as the schematic sizes them: channel length, and finger width per unit over wtail.
+    # The replica diode and the load rows' poly dummies take the same length.
+    variable load_l 1.5
+    variable load_w_per_wtail 0.82125
 }
 
 proc gm::grid {v} {
@@ -218,6 +223,8 @@ proc gm::chain_width {count pitch} {
 
 proc gm::slice {n x0 wtail lres lload} {
     variable load_segments
+    variable load_l
+    variable load_w_per_wtail
     variable degeneration_segments
     variable enable_index
     variable bank
@@ -229,7 +236,7 @@ proc gm::slice {n x0 wtail lres lload} {
     }
     set tail tail_$suffix
     set wres [grid [expr {0.25 * $wtail}]]
-    set wload [grid [expr {0.82125 * $wtail}]]
+    set wload [grid [expr {$load_w_per_wtail * $wtail}]]
     set banked [expr {$n <= 2}]
     set right $x0
 
@@ -257,7 +264,7 @@ proc gm::slice {n x0 wtail lres lload} {
         lassign $group side nf
         set out [expr {$side eq "p" ? "outn" : "outp"}]
         set source load_${suffix}_$side
-        set device [mos pfet $wload 1.5 $nf [expr {$x + [mos_width 1.5 $nf] / 2.0}] 2 \
+        set device [mos pfet $wload $load_l $nf [expr {$x + [mos_width $load_l $nf] / 2.0}] 2 \
                         [list $source $out $gate] 1]
         lassign $device - dx0 dx1 dy0 dy1
         set ty [expr {$dy1 + 0.55}]
@@ -265,12 +272,12 @@ proc gm::slice {n x0 wtail lres lload} {
         tap_stripes 2 [list $device] $source $ty
         lappend wells [list [expr {$dx0 - 0.6}] [expr {$dy0 - 0.5}] [expr {$dx1 + 0.6}] [expr {$ty + 0.5}]]
         if {[llength $wells] == 1} {
-            dummy 2 [expr {$dx0 - 1.4}] 1.5 $dy0 $dy1
+            dummy 2 [expr {$dx0 - 1.4}] $load_l $dy0 $dy1
             lset wells 0 0 [expr {$dx0 - 2.8}]
         }
         set x [expr {$dx1 + 2.6}]
     }
-    dummy 2 [expr {$dx1 + 1.4}] 1.5 $dy0 $dy1
+    dummy 2 [expr {$dx1 + 1.4}] $load_l $dy0 $dy1
     lset wells end 2 [expr {$dx1 + 2.8}]
     foreach well $wells {shape nwell 2 {*}$well}
     set right [expr {max($right, $dx1 + 3.0)}]
@@ -386,6 +393,7 @@ proc gm::device_row {type x row specs} {
 }
 
 proc gm::amplifier {x0 lload} {
+    variable load_l
     set right $x0
 
     # replica resistor, as long as the schematic's for this load length
@@ -414,7 +422,7 @@ proc gm::amplifier {x0 lload} {
     set x [expr {$wx1 + 2.6}]
     set replicas {}
     foreach k {0 1} {
-        lappend replicas [mos pfet 5.74 1.5 1 [expr {$x + [mos_width 1.5 1] / 2.0}] 2 {replica cmo cmo} 1]
+        lappend replicas [mos pfet 5.74 $load_l 1 [expr {$x + [mos_width $load_l 1] / 2.0}] 2 {replica cmo cmo} 1]
         set x [expr {[lindex $replicas end 2] + 1.0}]
     }
     lassign [lindex $replicas 0] - dx0 - dy0 dy1
