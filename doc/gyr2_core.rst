@@ -229,7 +229,8 @@ extraction, the inductance row and the layout fault). The inductance is
 843.3 uH with node 1 driven and 841.7 uH with node 3 driven, as before.
 
 With the L = 1.5 loads, the ``.ci/run`` on a clean clone of commit 887a9dc
-passed it again. The inductance is 839.1 uH with node 1 driven and 837.6 uH
+passed it again, after two layout failures in the redraw
+(``doc/failures/load_stripe_pitch.rst``). The inductance is 839.1 uH with node 1 driven and 837.6 uH
 with node 3 driven, the loads' smaller capacitance on C_X taking 0.5 % off.
 
 On the schematic core, before it was drawn, the same bench gave 843.8 and
